@@ -1,0 +1,16 @@
+WURX wake bench, -30 dBm on each branch in turn
+.param pbranch=-30
+.param pharvest=-10
+.include board.spice
+.include ../spice/wurx.spice
+.include ../spice/wurx_active.spice
+.include wake_stimulus.spice
+
+.control
+tran 1n 15u 0 20p
+linearize v(wake) v(vstore)
+set wr_singlescale
+set wr_vecnames
+wrdata wake.txt v(wake) v(vstore)
+.endc
+.end

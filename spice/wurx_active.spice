@@ -1,0 +1,18 @@
+* WURX active part: reference, detector pair, subtractor, comparator
+
+.subckt wurx_active RFA RFB VDD WAKE VSS
+xiref VDD VSS idet isub iref
+xenv RFA RFB outa outb idet VDD VSS envdet_pair
+xsub outa outb suba subb isub VDD VSS subtractor
+xcmp suba subb WAKE VDD VSS schmitt
+
+* WIRE LOADS
+* Estimated at 0.1 fF/um of minimum-width Metal2 over field, for the routes of the floorplan.
+xwidet idet VSS cparasitic c=15f
+xwisub isub VSS cparasitic c=15f
+xwouta outa VSS cparasitic c=10f
+xwoutb outb VSS cparasitic c=10f
+xwsuba suba VSS cparasitic c=8f
+xwsubb subb VSS cparasitic c=8f
+xwwake WAKE VSS cparasitic c=20f
+.ends wurx_active

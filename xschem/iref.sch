@@ -1,0 +1,10 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} 0 0 0 0 {name=p0 lab=VDD}
+C {iopin.sym} 0 20 0 0 {name=p20 lab=VSS}
+C {iopin.sym} 0 40 0 0 {name=p40 lab=IDET}
+C {iopin.sym} 0 60 0 0 {name=p60 lab=ISUB}
