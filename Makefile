@@ -1,10 +1,15 @@
 CELLS := dickson4 vlimit envdet_pair subtractor schmitt iref
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
+export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all netlists
+.PHONY: all netlists test unit signoff pending
 
+# MAIN JOB
 all: netlists
+	signoff sim signoff/wurx.toml wake --corner typ --out build/signoff/main
+	cat build/signoff/main/spec/table.md
 
 netlists: $(NETLISTS)
 
@@ -13,3 +18,20 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p build/netlist $(HOME)/.xschem
 	$(XSCHEM) -o build/netlist -N $*.spice $< >build/netlist/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { cat build/netlist/$*.log; echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# CI
+test: netlists unit signoff pending
+
+unit:
+	tclsh tests/measure.test
+	tclsh tests/iref_loop.test
+
+signoff: netlists
+	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending

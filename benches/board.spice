@@ -1,21 +1,22 @@
 * Board bench models at 2.45 GHz: inductors with Q of 20, 50 ohm ports
 
 * BRANCH BANK
-* Series resonator of one bank section, tuned to 2.45 GHz
+* One bank section as a shunt tank resonant at 2.45 GHz, on a short board trace
 .subckt bank IN OUT VSS
-lres IN n1 10n
-rres n1 n2 7.7
-cres n2 OUT 0.422p
+rtrace IN OUT 0.1
+lres OUT n1 2n
+rres n1 VSS 1.54
+cres OUT VSS 2.11p
 .ends bank
 
 * BRANCH L-MATCH
-* Series C and shunt L, sized for the largest detector gate swing from a 50 ohm bank: the
-* detector input is about 0.148 pF in series with 1 ohm, and the match gives 4.4 times the
-* source's open-circuit voltage at RFA (88 mV at -30 dBm).
+* Shunt C and series L into the detector input (about 0.15 pF with 1 ohm in series at typical,
+* 0.13 pF at slow and 0.17 pF at fast). Tuned for the largest swing at the worst of the three,
+* which gives 4.5 to 5.2 times the source's open-circuit voltage at RFA.
 .subckt match_branch IN OUT VSS
-cser IN OUT 0.0995p
-lsh OUT n1 15.85n
-rsh n1 VSS 12.2
+cpar IN VSS 0.065p
+lser IN n1 23.8n
+rser n1 OUT 18.3
 .ends match_branch
 
 * WILKINSON DIVIDER
