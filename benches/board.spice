@@ -33,9 +33,11 @@ riso OUTA OUTB 100
 .ends divider
 
 * HARVESTER L-MATCH
-* placeholder until the rectifier input is sized
+* Series 26 nH against the rectifier input at -10 dBm, 3.5 kohm in parallel with 160 fF.
+* That capacitance is the shunt leg of the L-match, so no board capacitor is fitted.
 .subckt match_rfh IN OUT VSS
-rthru IN OUT 1
+lser IN mid 26n
+rser mid OUT 20 $ Q of 20 at 2.45 GHz
 .ends match_rfh
 
 * STORAGE CAPACITOR

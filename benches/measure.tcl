@@ -1,16 +1,6 @@
 #!/usr/bin/env tclsh
 # Figures from waveforms that a bench wrote with wrdata (wr_singlescale and wr_vecnames set).
-#
-#   tclsh measure.tcl settle FILE NAME:START:STOP:LEVEL ...
-#     FILE has the columns time, wake and the supply. For each window, the time from START to
-#     the last moment that wake lies outside 10% of its correct rail (LEVEL high or low). A window
-#     named "-" is only checked for its final state. Nothing is printed when a window ends in the
-#     wrong state.
-#   tclsh measure.tcl trip FILE ZERO
-#     FILE has the columns time, vd (detector output difference), wake and the supply. The rising
-#     and the falling trip of wake, referred to vd at the time ZERO (no test current).
-#
-# Any file or argument that can't be read ends the run with exit status 1 and no figure.
+# A file or argument that can't be read ends the run with exit status 1 and no figure.
 
 proc fail {message} {
     puts stderr "measure: $message"
@@ -69,7 +59,9 @@ proc inside {value rail level} {
     return [expr {$value <= 0.1 * $rail}]
 }
 
-# Settling time of one window, or "" when wake ends it outside the band.
+# Time from the window's start to the last moment that wake lies outside 10% of its correct
+# rail, or "" when wake ends the window outside that band. The file has the columns time,
+# wake and the supply.
 proc settle_time {rows start stop level} {
     set count 0
     set outside ""
@@ -109,6 +101,8 @@ proc settle_time {rows start stop level} {
     return [expr {$entry - $start}]
 }
 
+# One figure a window NAME:START:STOP:LEVEL. A window named "-" is only checked for its final
+# state, and no figure is printed when any window ends in the wrong state.
 proc settle {path windows} {
     set rows [read_table $path 3]
     set figures {}
@@ -144,7 +138,8 @@ proc settle {path windows} {
 }
 
 # TRIP POINTS
-# vd where wake crosses half its rail going the given way, after the given time.
+# Time and vd where wake crosses half its rail going the given way, after the given time. The
+# file has the columns time, vd (detector output difference), wake and the supply.
 proc crossing {rows direction after} {
     set previous ""
     foreach row $rows {
@@ -167,6 +162,7 @@ proc crossing {rows direction after} {
     return ""
 }
 
+# Rising and falling trips of wake, referred to vd at the time ZERO with no test current.
 proc trip {path zero} {
     set rows [read_table $path 4]
     set zero [number $zero "zero-current time"]

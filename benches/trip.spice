@@ -1,15 +1,11 @@
 WURX trip bench, slow differential test current at the detector outputs
-.include board.spice
 .include ../spice/wurx_active.spice
 
 * SUPPLY AND QUIET RF PORTS
+* The ports end in 50 ohm without the board tanks, which stall the long steps of this slow run.
 vdd vdd 0 {vdd}
-rsrca pa 0 50
-rsrcb pb 0 50
-xbanka pa qa 0 bank
-xbankb pb qb 0 bank
-xmatcha qa rfa 0 match_branch
-xmatchb qb rfb 0 match_branch
+rterma rfa 0 50
+rtermb rfb 0 50
 
 xdut rfa rfb vdd wake 0 wurx_active
 vsoc soc 0 {vdd}
@@ -17,11 +13,10 @@ xsoc socin wake soc 0 sg13g2_buf_1
 cwake wake 0 50f
 
 * TEST CURRENT
-* Pulled from OUTA and pushed into OUTB, so vd = v(outb) - v(outa) rises with it. The ramps move
-* vd by about 0.1 mV/us at typical, so a 2 us decision delay moves a trip by 0.2 mV at most.
-.param itop=250n
-.param ibottom=-150n
-itest xdut.outa xdut.outb pwl(0 0 20u 0 1020u {itop} 2020u {ibottom})
+* Pulled from OUTA and pushed into OUTB, so vd = v(outb) - v(outa) rises with it. The latch's
+* decision delay moves a trip by about 0.5 mV at 0.1 mV/us, so the ramps move vd by 3 to
+* 5 uV/us (0.015 nA/us), which keeps that error near 0.2 mV.
+itest xdut.outa xdut.outb pwl(0 0 20u 0 12.02m 180n 26.69m -40n)
 
 .control
 op
@@ -29,7 +24,15 @@ let gmid_det = @n.xdut.xenv.xm2.nsg13_lv_nmos[gm] / @n.xdut.xenv.xm2.nsg13_lv_nm
 let gmid_det_load = @n.xdut.xenv.xm4.nsg13_lv_pmos[gm] / @n.xdut.xenv.xm4.nsg13_lv_pmos[ids]
 echo "gmid_det = $&gmid_det"
 echo "gmid_det_load = $&gmid_det_load"
-tran 0.1u 2020u 0 0.2u
+let gmid_pair = @n.xdut.xsub.xmpa.nsg13_lv_pmos[gm] / @n.xdut.xsub.xmpa.nsg13_lv_pmos[ids]
+let gmid_sub_load = @n.xdut.xsub.xmla.nsg13_lv_nmos[gm] / @n.xdut.xsub.xmla.nsg13_lv_nmos[ids]
+let gmid_cmp_input = @n.xdut.xcmp.xmia.nsg13_lv_nmos[gm] / @n.xdut.xcmp.xmia.nsg13_lv_nmos[ids]
+let gmid_cmp_ratio = @n.xdut.xcmp.xmda.nsg13_lv_pmos[gm] / @n.xdut.xcmp.xmda.nsg13_lv_pmos[ids]
+echo "gmid_pair = $&gmid_pair"
+echo "gmid_sub_load = $&gmid_sub_load"
+echo "gmid_cmp_input = $&gmid_cmp_input"
+echo "gmid_cmp_ratio = $&gmid_cmp_ratio"
+tran 1u 26.69m 0 5u
 let vd = v(xdut.outb) - v(xdut.outa)
 linearize vd v(wake) v(vdd)
 set wr_singlescale

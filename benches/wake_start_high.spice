@@ -5,7 +5,7 @@ WURX wake bench started with WAKE high, to show that the lead-in sets the latch
 .include ../spice/wurx.spice
 .include ../spice/wurx_active.spice
 .include wake_stimulus.spice
-.nodeset v(wake)={vdd}
+.nodeset v(wake)={vdd} v(xdut.xactive.xcmp.decision)={vdd}
 
 .control
 tran 1n 15u 0 20p

@@ -5,7 +5,7 @@ WURX wake bench started with WAKE low, to show that the lead-in sets the latch
 .include ../spice/wurx.spice
 .include ../spice/wurx_active.spice
 .include wake_stimulus.spice
-.nodeset v(wake)=0
+.nodeset v(wake)=0 v(xdut.xactive.xcmp.decision)=0
 
 .control
 tran 1n 15u 0 20p

@@ -26,6 +26,11 @@ xmatchh ph rfh 0 match_rfh
 xstore vstore 0 cstore
 .ic v(vstore)={vdd}
 
+* SOLVER
+* The charge tolerance is raised so that nodes with no RF on them stop cutting the step. The
+* detector output difference moves by 4% against the default.
+.option chgtol=1e-12
+
 * MACRO
 xdut rfh rfa rfb vstore wake 0 wurx
 

@@ -7,7 +7,7 @@ xsub outa outb suba subb isub VDD VSS subtractor
 xcmp suba subb WAKE VDD VSS schmitt
 
 * WIRE LOADS
-* Estimated at 0.1 fF/um of minimum-width Metal2 over field, for the routes of the floorplan.
+* Estimated at 0.1 fF per um of Metal2 over field, for routes of 80 to 200 um between blocks.
 xwidet idet VSS cparasitic c=15f
 xwisub isub VSS cparasitic c=15f
 xwouta outa VSS cparasitic c=10f

@@ -1,0 +1,90 @@
+harvest: settled storage voltage and device stress while harvesting, active part loaded
+
+.include board.spice
+.include ../spice/wurx_active.spice
+
+* HARVESTER PORT
+.param prf=-10
+.param vpeak={2*sqrt(2*50*1m*10**(prf/10))}
+vrf src 0 sin(0 {vpeak} 2.45g)
+rsource src port 50
+xmatch port rfh 0 match_rfh
+cwire_rfh rfh 0 20f
+
+* BRANCH PORTS, NO RF
+rsource_a porta 0 50
+xmatch_a porta rfa 0 match_branch
+rsource_b portb 0 50
+xmatch_b portb rfb 0 match_branch
+cwire_rfa rfa 0 20f
+cwire_rfb rfb 0 20f
+
+* MACRO AND STORAGE
+xrect rfh vstore 0 dickson4
+xshunt vstore vstore 0 vlimit
+xactive rfa rfb vstore wake 0 wurx_active
+cwire_store vstore 0 50f
+cstorage vstore 0 1n
+cwake wake 0 50f
+
+* START-UP PROBE
+* The shunt's slow path settles in milliseconds. A second vlimit carrying the expected surplus
+* (the rectifier's 16.2 uA at -10 dBm, 92.1 uA at 0 dBm, less 1.1 uA for the active part)
+* gives the regulated voltage, and the run starts there.
+.param iprobe={16.2u*5.69**((prf+10)/10) - 1.1u}
+iprobe 0 probe {iprobe}
+xprobe probe probe 0 vlimit
+* The probe alone would also solve near 5 V, where the overdriven mirrors turn the shunt off.
+* A clamp from 1.2 V rules that out and draws under 0.1 nA at 1.3 V.
+dprobe probe clamp dideal
+vclamp clamp 0 1.2
+.model dideal d(is=1e-15 n=1)
+
+.param vstart=1.26
+.ic v(vstore)={vstart} v(xrect.o3)={0.75*vstart} v(xrect.o2)={0.5*vstart} v(xrect.o1)={0.25*vstart}
+.ic v(xrect.x4)={0.875*vstart} v(xrect.x3)={0.625*vstart} v(xrect.x2)={0.375*vstart} v(xrect.x1)={0.125*vstart}
+
+.control
+op
+let regulated = v(probe)
+alterparam vstart = $&regulated
+reset
+
+save vstore rfh xrect.x1 xrect.x2 xrect.x3 xrect.x4 xrect.o1 xrect.o2 xrect.o3 xshunt.m xshunt.g
+tran 20p 4u 0 20p
+meas tran early avg v(vstore) from=3u to=3.5u
+meas tran late avg v(vstore) from=3.5u to=4u
+
+* STRESS
+let x1 = v(xrect.x1)
+let x2 = v(xrect.x2)
+let x3 = v(xrect.x3)
+let x4 = v(xrect.x4)
+let o1 = v(xrect.o1)
+let o2 = v(xrect.o2)
+let o3 = v(xrect.o3)
+let top = v(vstore)
+let across = vecmax(abs(x1))
+let across = max(across, vecmax(abs(x1 - o1)))
+let across = max(across, vecmax(abs(o1 - x2)))
+let across = max(across, vecmax(abs(x2 - o2)))
+let across = max(across, vecmax(abs(o2 - x3)))
+let across = max(across, vecmax(abs(x3 - o3)))
+let across = max(across, vecmax(abs(o3 - x4)))
+let across = max(across, vecmax(abs(x4 - top)))
+let across = max(across, vecmax(abs(x4)))
+let across = max(across, vecmax(abs(top)))
+let across = max(across, vecmax(abs(v(rfh) - x1)))
+let across = max(across, vecmax(abs(v(rfh) - x4)))
+let across = max(across, vecmax(abs(top - v(xshunt.m))))
+let across = max(across, vecmax(abs(top - v(xshunt.g))))
+
+* Print nothing while the storage node still drifts between the last two windows.
+if abs(late - early) < 2m
+  let vstore_v = late
+  echo "vstore_v = $&vstore_v"
+  let max_device_v = across
+  echo "max_device_v = $&max_device_v"
+end
+.endc
+.end

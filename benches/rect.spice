@@ -1,0 +1,52 @@
+rect: rectifier output at -10 dBm into 240 kohm with the shunt regulator in place
+
+.include board.spice
+
+* HARVESTER PORT
+* 50 ohm source, -10 dBm available (0.2 V peak open-circuit)
+.param prf=-10
+.param vpeak={2*sqrt(2*50*1m*10**(prf/10))}
+vrf src 0 sin(0 {vpeak} 2.45g)
+rsource src port 50
+xmatch port rfh 0 match_rfh
+cwire_rfh rfh 0 20f
+
+* RECTIFIER, SHUNT AND LOAD
+xrect rfh out 0 dickson4
+xshunt out out 0 vlimit
+cwire_out out 0 50f
+rload out 0 240k
+
+* START-UP PROBE
+* The shunt's slow path settles in milliseconds, too long at 20 ps steps. A second vlimit
+* carrying the expected surplus (16 uA less the load) gives the regulated voltage, and the
+* run starts there.
+iprobe 0 probe 11u
+xprobe probe probe 0 vlimit
+* The probe alone would also solve near 5 V, where the overdriven mirrors turn the shunt off.
+* A clamp from 1.2 V rules that out and draws under 0.1 nA at 1.3 V.
+dprobe probe clamp dideal
+vclamp clamp 0 1.2
+.model dideal d(is=1e-15 n=1)
+
+.param vstart=1.26
+.ic v(out)={vstart} v(xrect.o3)={0.75*vstart} v(xrect.o2)={0.5*vstart} v(xrect.o1)={0.25*vstart}
+.ic v(xrect.x4)={0.875*vstart} v(xrect.x3)={0.625*vstart} v(xrect.x2)={0.375*vstart} v(xrect.x1)={0.125*vstart}
+
+.control
+op
+let regulated = v(probe)
+alterparam vstart = $&regulated
+reset
+
+tran 20p 3u 0 20p
+meas tran early avg v(out) from=2u to=2.5u
+meas tran late avg v(out) from=2.5u to=3u
+
+* Print nothing while the output still drifts between the last two windows.
+if abs(late - early) < 2m
+  let vout_v = late
+  echo "vout_v = $&vout_v"
+end
+.endc
+.end
