@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all netlists test unit signoff pending
+.PHONY: all netlists test unit signoff pending wake-starts common-corners
 
 # MAIN JOB
 all: netlists
@@ -35,3 +35,13 @@ signoff: netlists
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# LONG RUNS OUTSIDE CI
+# The wake bench started with the comparator forced each way, and the common bench at the
+# slow and fast corners. Each is an RF run of 20 to 40 minutes.
+wake-starts: netlists
+	signoff sim signoff/wurx.toml wake_start_high --corner typ --out build/signoff/wake_start_high
+	signoff sim signoff/wurx.toml wake_start_low --corner typ --out build/signoff/wake_start_low
+
+common-corners: netlists
+	signoff sim signoff/wurx.toml common --corner slow,fast --out build/signoff/common_corners

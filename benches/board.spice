@@ -1,5 +1,3 @@
-* Board bench models at 2.45 GHz: inductors with Q of 20, 50 ohm ports
-
 * BRANCH BANK
 * One bank section as a shunt tank resonant at 2.45 GHz, on a short board trace
 .subckt bank IN OUT VSS
@@ -33,11 +31,12 @@ riso OUTA OUTB 100
 .ends divider
 
 * HARVESTER L-MATCH
-* Series 26 nH against the rectifier input at -10 dBm, 3.5 kohm in parallel with 160 fF.
-* That capacitance is the shunt leg of the L-match, so no board capacitor is fitted.
+* Series 22 nH against the rectifier input at -10 dBm, 3.5 kohm in parallel with 180 fF
+* (160 fF of dickson4 and 20 fF of RFH wiring). That capacitance is the shunt leg of the
+* L-match, so no board capacitor is fitted.
 .subckt match_rfh IN OUT VSS
-lser IN mid 26n
-rser mid OUT 20 $ Q of 20 at 2.45 GHz
+lser IN mid 22n
+rser mid OUT 16.9 $ Q of 20 at 2.45 GHz
 .ends match_rfh
 
 * STORAGE CAPACITOR

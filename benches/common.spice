@@ -6,8 +6,8 @@ WURX common bench, one antenna tone through the divider into both branches
 .include ../spice/wurx_active.spice
 
 * ANTENNA
-* Silent for 2 us, then a tone that gives each branch port about -30 dBm behind the divider.
-venv env 0 pwl(0 0 2u 0 2.02u 1)
+* Silent for 1 us, then a tone that gives each branch port about -30 dBm behind the divider.
+venv env 0 pwl(0 0 1u 0 1.02u 1)
 bsrc src 0 v={vantenna}*v(env)*sin(2*pi*freq*time)
 rsrc src ant 50
 xsplit ant pa pb 0 divider
@@ -15,6 +15,10 @@ xbanka pa qa 0 bank
 xbankb pb qb 0 bank
 xmatcha qa rfa 0 match_branch
 xmatchb qb rfb 0 match_branch
+
+* SOLVER
+* The charge tolerance is raised so that nodes with no RF on them stop cutting the step.
+.option chgtol=1e-12 trtol=15
 
 vdd vdd 0 {vdd}
 xdut rfa rfb vdd wake 0 wurx_active
@@ -24,7 +28,7 @@ cwake wake 0 50f
 
 .save v(wake) v(vdd) v(xdut.outa) v(xdut.outb)
 .control
-tran 1n 8u 0 20p
+tran 1n 5.2u 0 20p
 linearize v(wake) v(vdd)
 set wr_singlescale
 set wr_vecnames

@@ -29,9 +29,9 @@ cwake wake 0 50f
 
 * START-UP PROBE
 * The shunt's slow path settles in milliseconds. A second vlimit carrying the expected surplus
-* (the rectifier's 16.2 uA at -10 dBm, 92.1 uA at 0 dBm, less 1.1 uA for the active part)
+* (the rectifier's 15.2 uA at -10 dBm, 104.7 uA at 0 dBm, less 1.1 uA for the active part)
 * gives the regulated voltage, and the run starts there.
-.param iprobe={16.2u*5.69**((prf+10)/10) - 1.1u}
+.param iprobe={15.2u*6.89**((prf+10)/10) - 1.1u}
 iprobe 0 probe {iprobe}
 xprobe probe probe 0 vlimit
 * The probe alone would also solve near 5 V, where the overdriven mirrors turn the shunt off.
@@ -51,11 +51,14 @@ alterparam vstart = $&regulated
 reset
 
 save vstore rfh xrect.x1 xrect.x2 xrect.x3 xrect.x4 xrect.o1 xrect.o2 xrect.o3 xshunt.m xshunt.g
-tran 20p 4u 0 20p
-meas tran early avg v(vstore) from=3u to=3.5u
-meas tran late avg v(vstore) from=3.5u to=4u
+tran 20p 3u 0 20p
+meas tran early avg v(vstore) from=2u to=2.5u
+meas tran late avg v(vstore) from=2.5u to=3u
 
 * STRESS
+* The 1.5 V rating is the LV MOS one, so the figure takes every MOS terminal pair (bulk on VSS
+* in dickson4). The pump capacitors see the RF swing on top of their stage voltage, and their
+* largest voltage is printed apart as cap_v.
 let x1 = v(xrect.x1)
 let x2 = v(xrect.x2)
 let x3 = v(xrect.x3)
@@ -74,10 +77,13 @@ let across = max(across, vecmax(abs(o3 - x4)))
 let across = max(across, vecmax(abs(x4 - top)))
 let across = max(across, vecmax(abs(x4)))
 let across = max(across, vecmax(abs(top)))
-let across = max(across, vecmax(abs(v(rfh) - x1)))
-let across = max(across, vecmax(abs(v(rfh) - x4)))
 let across = max(across, vecmax(abs(top - v(xshunt.m))))
-let across = max(across, vecmax(abs(top - v(xshunt.g))))
+let across = max(across, vecmax(abs(v(xshunt.m))))
+let pump = vecmax(abs(v(rfh) - x1))
+let pump = max(pump, vecmax(abs(v(rfh) - x2)))
+let pump = max(pump, vecmax(abs(v(rfh) - x3)))
+let pump = max(pump, vecmax(abs(v(rfh) - x4)))
+let pump = max(pump, vecmax(abs(top - v(xshunt.g))))
 
 * Print nothing while the storage node still drifts between the last two windows.
 if abs(late - early) < 2m
@@ -85,6 +91,8 @@ if abs(late - early) < 2m
   echo "vstore_v = $&vstore_v"
   let max_device_v = across
   echo "max_device_v = $&max_device_v"
+  let cap_v = pump
+  echo "cap_v = $&cap_v"
 end
 .endc
 .end

@@ -16,6 +16,10 @@ xbankb pb qb 0 bank
 xmatcha qa rfa 0 match_branch
 xmatchb qb rfb 0 match_branch
 
+* SOLVER
+* The charge tolerance is raised so that nodes with no RF on them stop cutting the step.
+.option chgtol=1e-12 trtol=15
+
 vdd vdd 0 {vdd}
 xdut rfa rfb vdd wake 0 wurx_active
 vsoc soc 0 {vdd}

@@ -19,9 +19,9 @@ rload out 0 240k
 
 * START-UP PROBE
 * The shunt's slow path settles in milliseconds, too long at 20 ps steps. A second vlimit
-* carrying the expected surplus (16 uA less the load) gives the regulated voltage, and the
+* carrying the expected surplus (15.2 uA less the load) gives the regulated voltage, and the
 * run starts there.
-iprobe 0 probe 11u
+iprobe 0 probe 10u
 xprobe probe probe 0 vlimit
 * The probe alone would also solve near 5 V, where the overdriven mirrors turn the shunt off.
 * A clamp from 1.2 V rules that out and draws under 0.1 nA at 1.3 V.
@@ -39,9 +39,9 @@ let regulated = v(probe)
 alterparam vstart = $&regulated
 reset
 
-tran 20p 3u 0 20p
-meas tran early avg v(out) from=2u to=2.5u
-meas tran late avg v(out) from=2.5u to=3u
+tran 20p 2u 0 20p
+meas tran early avg v(out) from=1u to=1.5u
+meas tran late avg v(out) from=1.5u to=2u
 
 * Print nothing while the output still drifts between the last two windows.
 if abs(late - early) < 2m

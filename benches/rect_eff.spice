@@ -17,8 +17,8 @@ cwire_out out 0 50f
 .param rl=100k
 rload out 0 {rl}
 
-* Start each load near its output from the Norton fit (22.7 uA behind 180 kohm).
-.param vstart={22.7u*180k*rl/(180k+rl)}
+* Start each load near its output from the Norton fit (25.3 uA behind 119 kohm).
+.param vstart={25.3u*119k*rl/(119k+rl)}
 .ic v(out)={vstart} v(xrect.o3)={0.75*vstart} v(xrect.o2)={0.5*vstart} v(xrect.o1)={0.25*vstart}
 .ic v(xrect.x4)={0.875*vstart} v(xrect.x3)={0.625*vstart} v(xrect.x2)={0.375*vstart} v(xrect.x1)={0.125*vstart}
 

@@ -12,8 +12,8 @@ let ishunt = -i(vsupply)
 let ibase = ishunt[450] $ at 1.0 V
 let ion = ibase + 50n
 
-* The full current is the rectifier's output at 0 dBm into 1.2 V (92 uA at typical), rounded up.
-let ifull = 100u
+* The full current is the rectifier's output at 0 dBm into 1.2 V (104.7 uA at typical), rounded up.
+let ifull = 110u
 
 meas dc on_v when ishunt=ion cross=1
 meas dc full_v when ishunt=ifull cross=1

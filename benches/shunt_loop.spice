@@ -3,9 +3,9 @@ shunt_loop: storage-node shunt regulator, loop gain broken at SENSE with the boa
 .include board.spice
 
 * RECTIFIER MODEL
-* Norton model of dickson4 behind match_rfh from the rect_eff runs at typical: 16.2 uA at 1.2 V
-* with 180 kohm output resistance at -10 dBm, 92.1 uA with 210 kohm at 0 dBm.
-.param irect=16.2u rrect=180k
+* Norton model of dickson4 behind match_rfh, from runs into 1.2 V and 1.32 V at typical:
+* 15.2 uA at 1.2 V with 119 kohm output resistance at -10 dBm, 104.7 uA with 132 kohm at 0 dBm.
+.param irect=15.2u rrect=119k
 irect 0 vdd {irect + 1.2/rrect}
 rrect vdd 0 {rrect}
 
@@ -39,8 +39,8 @@ end
 unlet crossing
 
 * 0 DBM
-alterparam irect=92.1u
-alterparam rrect=210k
+alterparam irect=104.7u
+alterparam rrect=132k
 reset
 ac dec 40 0.1 100meg
 let loop = -v(vdd)/v(sense)

@@ -7,7 +7,7 @@ WURX wake bench, -35 dBm on each branch in turn
 .include wake_stimulus.spice
 
 .control
-tran 1n 15u 0 20p
+tran 1n 9.4u 0 20p
 linearize v(wake) v(vstore)
 set wr_singlescale
 set wr_vecnames

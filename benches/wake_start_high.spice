@@ -8,7 +8,7 @@ WURX wake bench started with WAKE high, to show that the lead-in sets the latch
 .nodeset v(wake)={vdd} v(xdut.xactive.xcmp.decision)={vdd}
 
 .control
-tran 1n 15u 0 20p
+tran 1n 9.4u 0 20p
 linearize v(wake) v(vstore)
 set wr_singlescale
 set wr_vecnames

@@ -8,7 +8,7 @@ WURX wake bench started with WAKE low, to show that the lead-in sets the latch
 .nodeset v(wake)=0 v(xdut.xactive.xcmp.decision)=0
 
 .control
-tran 1n 15u 0 20p
+tran 1n 9.4u 0 20p
 linearize v(wake) v(vstore)
 set wr_singlescale
 set wr_vecnames

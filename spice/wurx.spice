@@ -1,5 +1,3 @@
-* WURX macro: harvester, storage-node shunt and active part
-
 .subckt wurx RFH RFA RFB VSTORE WAKE VSS
 xrect RFH VSTORE VSS dickson4
 xshunt VSTORE VSTORE VSS vlimit

@@ -1,5 +1,3 @@
-* WURX active part: reference, detector pair, subtractor, comparator
-
 .subckt wurx_active RFA RFB VDD WAKE VSS
 xiref VDD VSS idet isub iref
 xenv RFA RFB outa outb idet VDD VSS envdet_pair

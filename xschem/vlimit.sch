@@ -35,167 +35,27 @@ C {lab_pin.sym} 280 -130 0 1 {name=l17 lab=c1}
 C {lab_pin.sym} 240 -100 0 0 {name=l18 lab=b}
 C {lab_pin.sym} 280 -70 0 1 {name=l19 lab=e}
 C {lab_pin.sym} 280 -100 0 1 {name=l20 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 500 -100 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {sg13g2_pr/npn13G2.sym} 500 -100 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=8 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 520 -130 0 1 {name=l21 lab=c2}
 C {lab_pin.sym} 480 -100 0 0 {name=l22 lab=b}
 C {lab_pin.sym} 520 -70 0 1 {name=l23 lab=e2}
 C {lab_pin.sym} 520 -100 0 1 {name=l24 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 620 -100 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {sg13g2_pr/npn13G2.sym} 620 -100 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=8 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 640 -130 0 1 {name=l25 lab=c2}
 C {lab_pin.sym} 600 -100 0 0 {name=l26 lab=b}
 C {lab_pin.sym} 640 -70 0 1 {name=l27 lab=e2}
 C {lab_pin.sym} 640 -100 0 1 {name=l28 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 740 -100 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {sg13g2_pr/npn13G2.sym} 740 -100 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=8 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 760 -130 0 1 {name=l29 lab=c2}
 C {lab_pin.sym} 720 -100 0 0 {name=l30 lab=b}
 C {lab_pin.sym} 760 -70 0 1 {name=l31 lab=e2}
 C {lab_pin.sym} 760 -100 0 1 {name=l32 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 860 -100 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {sg13g2_pr/npn13G2.sym} 860 -100 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=8 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 880 -130 0 1 {name=l33 lab=c2}
 C {lab_pin.sym} 840 -100 0 0 {name=l34 lab=b}
 C {lab_pin.sym} 880 -70 0 1 {name=l35 lab=e2}
 C {lab_pin.sym} 880 -100 0 1 {name=l36 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 980 -100 0 0 {name=Q9 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {lab_pin.sym} 1000 -130 0 1 {name=l37 lab=c2}
-C {lab_pin.sym} 960 -100 0 0 {name=l38 lab=b}
-C {lab_pin.sym} 1000 -70 0 1 {name=l39 lab=e2}
-C {lab_pin.sym} 1000 -100 0 1 {name=l40 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1100 -100 0 0 {name=Q10 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {lab_pin.sym} 1120 -130 0 1 {name=l41 lab=c2}
-C {lab_pin.sym} 1080 -100 0 0 {name=l42 lab=b}
-C {lab_pin.sym} 1120 -70 0 1 {name=l43 lab=e2}
-C {lab_pin.sym} 1120 -100 0 1 {name=l44 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1220 -100 0 0 {name=Q11 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {lab_pin.sym} 1240 -130 0 1 {name=l45 lab=c2}
-C {lab_pin.sym} 1200 -100 0 0 {name=l46 lab=b}
-C {lab_pin.sym} 1240 -70 0 1 {name=l47 lab=e2}
-C {lab_pin.sym} 1240 -100 0 1 {name=l48 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1340 -100 0 0 {name=Q12 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {lab_pin.sym} 1360 -130 0 1 {name=l49 lab=c2}
-C {lab_pin.sym} 1320 -100 0 0 {name=l50 lab=b}
-C {lab_pin.sym} 1360 -70 0 1 {name=l51 lab=e2}
-C {lab_pin.sym} 1360 -100 0 1 {name=l52 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 500 40 0 0 {name=Q13 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {lab_pin.sym} 520 10 0 1 {name=l53 lab=c2}
-C {lab_pin.sym} 480 40 0 0 {name=l54 lab=b}
-C {lab_pin.sym} 520 70 0 1 {name=l55 lab=e2}
-C {lab_pin.sym} 520 40 0 1 {name=l56 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 620 40 0 0 {name=Q14 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {lab_pin.sym} 640 10 0 1 {name=l57 lab=c2}
-C {lab_pin.sym} 600 40 0 0 {name=l58 lab=b}
-C {lab_pin.sym} 640 70 0 1 {name=l59 lab=e2}
-C {lab_pin.sym} 640 40 0 1 {name=l60 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 740 40 0 0 {name=Q15 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {lab_pin.sym} 760 10 0 1 {name=l61 lab=c2}
-C {lab_pin.sym} 720 40 0 0 {name=l62 lab=b}
-C {lab_pin.sym} 760 70 0 1 {name=l63 lab=e2}
-C {lab_pin.sym} 760 40 0 1 {name=l64 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 860 40 0 0 {name=Q16 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {lab_pin.sym} 880 10 0 1 {name=l65 lab=c2}
-C {lab_pin.sym} 840 40 0 0 {name=l66 lab=b}
-C {lab_pin.sym} 880 70 0 1 {name=l67 lab=e2}
-C {lab_pin.sym} 880 40 0 1 {name=l68 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 980 40 0 0 {name=Q17 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {lab_pin.sym} 1000 10 0 1 {name=l69 lab=c2}
-C {lab_pin.sym} 960 40 0 0 {name=l70 lab=b}
-C {lab_pin.sym} 1000 70 0 1 {name=l71 lab=e2}
-C {lab_pin.sym} 1000 40 0 1 {name=l72 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1100 40 0 0 {name=Q18 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {lab_pin.sym} 1120 10 0 1 {name=l73 lab=c2}
-C {lab_pin.sym} 1080 40 0 0 {name=l74 lab=b}
-C {lab_pin.sym} 1120 70 0 1 {name=l75 lab=e2}
-C {lab_pin.sym} 1120 40 0 1 {name=l76 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1220 40 0 0 {name=Q19 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {lab_pin.sym} 1240 10 0 1 {name=l77 lab=c2}
-C {lab_pin.sym} 1200 40 0 0 {name=l78 lab=b}
-C {lab_pin.sym} 1240 70 0 1 {name=l79 lab=e2}
-C {lab_pin.sym} 1240 40 0 1 {name=l80 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1340 40 0 0 {name=Q20 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {lab_pin.sym} 1360 10 0 1 {name=l81 lab=c2}
-C {lab_pin.sym} 1320 40 0 0 {name=l82 lab=b}
-C {lab_pin.sym} 1360 70 0 1 {name=l83 lab=e2}
-C {lab_pin.sym} 1360 40 0 1 {name=l84 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 500 180 0 0 {name=Q21 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {lab_pin.sym} 520 150 0 1 {name=l85 lab=c2}
-C {lab_pin.sym} 480 180 0 0 {name=l86 lab=b}
-C {lab_pin.sym} 520 210 0 1 {name=l87 lab=e2}
-C {lab_pin.sym} 520 180 0 1 {name=l88 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 620 180 0 0 {name=Q22 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {lab_pin.sym} 640 150 0 1 {name=l89 lab=c2}
-C {lab_pin.sym} 600 180 0 0 {name=l90 lab=b}
-C {lab_pin.sym} 640 210 0 1 {name=l91 lab=e2}
-C {lab_pin.sym} 640 180 0 1 {name=l92 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 740 180 0 0 {name=Q23 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {lab_pin.sym} 760 150 0 1 {name=l93 lab=c2}
-C {lab_pin.sym} 720 180 0 0 {name=l94 lab=b}
-C {lab_pin.sym} 760 210 0 1 {name=l95 lab=e2}
-C {lab_pin.sym} 760 180 0 1 {name=l96 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 860 180 0 0 {name=Q24 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {lab_pin.sym} 880 150 0 1 {name=l97 lab=c2}
-C {lab_pin.sym} 840 180 0 0 {name=l98 lab=b}
-C {lab_pin.sym} 880 210 0 1 {name=l99 lab=e2}
-C {lab_pin.sym} 880 180 0 1 {name=l100 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 980 180 0 0 {name=Q25 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {lab_pin.sym} 1000 150 0 1 {name=l101 lab=c2}
-C {lab_pin.sym} 960 180 0 0 {name=l102 lab=b}
-C {lab_pin.sym} 1000 210 0 1 {name=l103 lab=e2}
-C {lab_pin.sym} 1000 180 0 1 {name=l104 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1100 180 0 0 {name=Q26 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {lab_pin.sym} 1120 150 0 1 {name=l105 lab=c2}
-C {lab_pin.sym} 1080 180 0 0 {name=l106 lab=b}
-C {lab_pin.sym} 1120 210 0 1 {name=l107 lab=e2}
-C {lab_pin.sym} 1120 180 0 1 {name=l108 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1220 180 0 0 {name=Q27 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {lab_pin.sym} 1240 150 0 1 {name=l109 lab=c2}
-C {lab_pin.sym} 1200 180 0 0 {name=l110 lab=b}
-C {lab_pin.sym} 1240 210 0 1 {name=l111 lab=e2}
-C {lab_pin.sym} 1240 180 0 1 {name=l112 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1340 180 0 0 {name=Q28 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {lab_pin.sym} 1360 150 0 1 {name=l113 lab=c2}
-C {lab_pin.sym} 1320 180 0 0 {name=l114 lab=b}
-C {lab_pin.sym} 1360 210 0 1 {name=l115 lab=e2}
-C {lab_pin.sym} 1360 180 0 1 {name=l116 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 500 320 0 0 {name=Q29 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {lab_pin.sym} 520 290 0 1 {name=l117 lab=c2}
-C {lab_pin.sym} 480 320 0 0 {name=l118 lab=b}
-C {lab_pin.sym} 520 350 0 1 {name=l119 lab=e2}
-C {lab_pin.sym} 520 320 0 1 {name=l120 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 620 320 0 0 {name=Q30 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {lab_pin.sym} 640 290 0 1 {name=l121 lab=c2}
-C {lab_pin.sym} 600 320 0 0 {name=l122 lab=b}
-C {lab_pin.sym} 640 350 0 1 {name=l123 lab=e2}
-C {lab_pin.sym} 640 320 0 1 {name=l124 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 740 320 0 0 {name=Q31 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {lab_pin.sym} 760 290 0 1 {name=l125 lab=c2}
-C {lab_pin.sym} 720 320 0 0 {name=l126 lab=b}
-C {lab_pin.sym} 760 350 0 1 {name=l127 lab=e2}
-C {lab_pin.sym} 760 320 0 1 {name=l128 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 860 320 0 0 {name=Q32 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {lab_pin.sym} 880 290 0 1 {name=l129 lab=c2}
-C {lab_pin.sym} 840 320 0 0 {name=l130 lab=b}
-C {lab_pin.sym} 880 350 0 1 {name=l131 lab=e2}
-C {lab_pin.sym} 880 320 0 1 {name=l132 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 980 320 0 0 {name=Q33 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {lab_pin.sym} 1000 290 0 1 {name=l133 lab=c2}
-C {lab_pin.sym} 960 320 0 0 {name=l134 lab=b}
-C {lab_pin.sym} 1000 350 0 1 {name=l135 lab=e2}
-C {lab_pin.sym} 1000 320 0 1 {name=l136 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1100 320 0 0 {name=Q34 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {lab_pin.sym} 1120 290 0 1 {name=l137 lab=c2}
-C {lab_pin.sym} 1080 320 0 0 {name=l138 lab=b}
-C {lab_pin.sym} 1120 350 0 1 {name=l139 lab=e2}
-C {lab_pin.sym} 1120 320 0 1 {name=l140 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1220 320 0 0 {name=Q35 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {lab_pin.sym} 1240 290 0 1 {name=l141 lab=c2}
-C {lab_pin.sym} 1200 320 0 0 {name=l142 lab=b}
-C {lab_pin.sym} 1240 350 0 1 {name=l143 lab=e2}
-C {lab_pin.sym} 1240 320 0 1 {name=l144 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1340 320 0 0 {name=Q36 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {lab_pin.sym} 1360 290 0 1 {name=l145 lab=c2}
-C {lab_pin.sym} 1320 320 0 0 {name=l146 lab=b}
-C {lab_pin.sym} 1360 350 0 1 {name=l147 lab=e2}
-C {lab_pin.sym} 1360 320 0 1 {name=l148 lab=VSS}
-T {4 : 32 unit HBTs, one instance each: 10% area sigma per device averages to 5%} -100 -180 0 0 0.2 0.2 {}
+T {4 : 32 emitters, four instances a side: the kit draws 10% area sigma per instance, so each side averages to 5%} -100 -180 0 0 0.2 0.2 {}
 T {selft=0: self-heating is nil at nA and stalls the operating point} -100 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1600 -60 0 0 {name=R3 w=0.5u l=4735u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 -90 0 1 {name=l149 lab=e2}
