@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all netlists test unit signoff pending wake-starts common-corners
+.PHONY: all netlists test unit signoff pending wake-starts common-corners harvest-0dbm
 
 # MAIN JOB
 all: netlists
@@ -37,11 +37,14 @@ pending:
 	@cat signoff/pending
 
 # LONG RUNS OUTSIDE CI
-# The wake bench started with the comparator forced each way, and the common bench at the
-# slow and fast corners. Each is an RF run of 20 to 40 minutes.
+# The wake bench started with the comparator forced each way, the common bench at the slow
+# and fast corners, and the harvest bench at 0 dBm. Each is an RF run of 20 minutes or more.
 wake-starts: netlists
 	signoff sim signoff/wurx.toml wake_start_high --corner typ --out build/signoff/wake_start_high
 	signoff sim signoff/wurx.toml wake_start_low --corner typ --out build/signoff/wake_start_low
 
 common-corners: netlists
 	signoff sim signoff/wurx.toml common --corner slow,fast --out build/signoff/common_corners
+
+harvest-0dbm: netlists
+	signoff sim signoff/wurx.toml harvest --corner typ,slow,fast --at prf=0 --out build/signoff/harvest_0dbm

@@ -2,10 +2,14 @@ WURX trip bench, slow differential test current at the detector outputs
 .include ../spice/wurx_active.spice
 
 * SUPPLY AND QUIET RF PORTS
-* The ports end in 50 ohm without the board tanks, which stall the long steps of this slow run.
+* The ports end in 50 ohm and 1 pF of pad and trace without the board tanks, which stall the
+* long steps of this slow run. With 50 ohm alone the node's 1 ps time constant stopped two of
+* 50 mismatch samples with 'timestep too small' as the latch switched.
 vdd vdd 0 {vdd}
 rterma rfa 0 50
 rtermb rfb 0 50
+cpada rfa 0 1p
+cpadb rfb 0 1p
 
 xdut rfa rfb vdd wake 0 wurx_active
 vsoc soc 0 {vdd}

@@ -41,12 +41,12 @@ The plan was reviewed twice before design work, by reading the specification and
      - A bench that prints a large number for a failed measurement passes every row that has only a lower bound, such as row 5.
      - moderate
      - A failed measurement prints no value. The measurement script exits with an error on a missing, garbled or truncated waveform.
-     - ``tests/measure.test`` (truncated, garbled and missing waveforms). Planned: a copy of the rect bench cut short, which must fail row 5.
+     - ``tests/measure.test`` (truncated, garbled and missing waveforms), and the planted fault ``rect_cut_short``, which ends the rect run before its averaging windows and must fail row 5.
    * - 7
      - The comparator latch is symmetric at its operating point, so the solver may start WAKE high and a sound design fails row 1.
      - moderate
-     - A 3 us lead-in with the identifier on B that must end with WAKE low before the scored windows. The comparator's trips are now centred at +8 mV, so the latch also has one state at zero signal.
-     - The wake bench started with WAKE forced high and forced low by ``.nodeset`` (benches ``wake_start_high`` and ``wake_start_low``).
+     - A lead-in with the identifier on B that must end with WAKE low before the scored windows. The comparator's trips are now centred at +8 mV, so the latch also has one state at zero signal.
+     - The wake bench started with WAKE forced high and forced low by ``.nodeset`` (benches ``wake_start_high`` and ``wake_start_low``, ``make wake-starts``). Planned: each is an RF run of 20 to 40 minutes, kept out of CI, and its result is not recorded yet.
    * - 8
      - The reference current with the kit's slope factor is about 40 nA from 1.4 Mohm, and rhigh's temperature coefficient widens its corner spread to 0.68 to 1.68 times typical.
      - minor

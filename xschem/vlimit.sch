@@ -63,7 +63,7 @@ C {lab_pin.sym} 1600 -30 0 1 {name=l150 lab=e}
 C {sg13g2_pr/rhigh.sym} 1600 140 0 0 {name=R4 w=0.5u l=5750u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 110 0 1 {name=l151 lab=e}
 C {lab_pin.sym} 1600 170 0 1 {name=l152 lab=VSS}
-T {R3 14M sets I2 = Vt ln(24) / R3} 1630 -120 0 0 0.2 0.2 {}
+T {R3 14M sets I2 = Vt ln(24) / R3, 5 nA} 1630 -120 0 0 0.2 0.2 {}
 T {R4 17M: zero TC of the trip} 1630 100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 -560 0 0 {name=M1 l=40u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 -590 0 1 {name=l153 lab=VDD}
@@ -157,8 +157,8 @@ C {lab_pin.sym} 2620 -210 0 1 {name=l221 lab=m}
 C {lab_pin.sym} 2580 -180 0 0 {name=l222 lab=g}
 C {lab_pin.sym} 2620 -150 0 1 {name=l223 lab=VSS}
 C {lab_pin.sym} 2620 -180 0 1 {name=l224 lab=VSS}
-T {stacked short shunt: 100 uA at g 0.6 V, leakage scales with W} 2640 -380 0 0 0.2 0.2 {}
+T {stacked short shunt: 10 uA at g 0.5 V, 100 uA at 0.91 V; off-current follows W, not W/L} 2640 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2400 -300 0 0 {name=C1 model=cap_cmim w=150u l=150u m=1 spiceprefix=X}
 C {lab_pin.sym} 2400 -330 0 1 {name=l225 lab=VDD}
 C {lab_pin.sym} 2400 -270 0 1 {name=l226 lab=g}
-T {34 pF: 63 deg margin with 100 nF, 85 deg with 10 pF} 2250 -380 0 0 0.2 0.2 {}
+T {34 pF from VDD: the shunt follows VDD above the slow path, 50 to 69 deg margin with the board capacitor} 2250 -420 0 0 0.2 0.2 {}
