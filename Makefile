@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all netlists test unit signoff pending wake-starts common-corners harvest-0dbm
+.PHONY: all netlists test unit signoff pending wake-starts common-corners harvest-0dbm standins noise
 
 # MAIN JOB
 all: netlists
@@ -48,3 +48,14 @@ common-corners: netlists
 
 harvest-0dbm: netlists
 	signoff sim signoff/wurx.toml harvest --corner typ,slow,fast --at prf=0 --out build/signoff/harvest_0dbm
+
+# Rows that signoff run refuses, because their benches have no corner supply, one corner at a time
+standins: netlists
+	for corner in typ slow fast; do \
+		signoff sim signoff/wurx.toml rect --corner $$corner --out build/signoff/rect_$$corner || exit 1; \
+		signoff sim signoff/wurx.toml shunt_loop --corner $$corner --out build/signoff/shunt_loop_$$corner || exit 1; \
+	done
+
+# The input-referred noise estimate, which no binding row asks signoff run for
+noise: netlists
+	signoff sim signoff/wurx.toml noise --corner typ --out build/signoff/noise
