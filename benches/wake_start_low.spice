@@ -1,4 +1,4 @@
-WURX wake bench started with WAKE low, to show that the lead-in sets the latch
+WURX wake bench started with WAKE low, to show that the B lead-in sets the latch
 .param pbranch=-30
 .param pharvest=-10
 .include board.spice

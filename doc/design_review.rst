@@ -15,8 +15,8 @@ The plan was reviewed twice before design work, by reading the specification and
    * - 1
      - At -10 dBm the rectifier's surplus of about 4 uA charges the storage node past 1.32 V in a few ms, and a passive limiter settles at 1.42 to 1.66 V, above the 1.5 V rating of the LV devices.
      - serious
-     - vlimit, a shunt regulator with its own reference that conducts from 1.22 V and holds 1.32 V at the full surplus, with a Kelvin sense input.
-     - harvest bench rows ``harvest_vstore`` and ``harvest_device_voltage`` at -10 and 0 dBm, row 5 (``rectifier_vout``) with vlimit in place, ``shunt_loop_phase_margin``, and the startup bench, which ramps the supply with vlimit connected.
+     - vlimit, a shunt regulator with a Brokaw reference on npn13G2 and a Kelvin sense input, which conducts from about 1.25 V and sinks the 0 dBm surplus by 1.29 V at every corner.
+     - harvest bench rows ``harvest_vstore`` and ``harvest_device_voltage`` at -10 dBm in CI and at 0 dBm by ``make harvest-0dbm``, row 5 (``rectifier_vout``) with vlimit in place, ``shunt_loop_phase_margin``, and the startup bench, which ramps the supply with vlimit connected. Open: the largest device voltage is 1.74 V at -10 dBm, and the 0 dBm runs are not recorded.
    * - 2
      - Detector loads in moderate inversion nearly double the detector NMOS offset term, taking the total to about 3 mV.
      - serious
@@ -61,9 +61,9 @@ The plan was reviewed twice before design work, by reading the specification and
      - No row limits the storage voltage, so a shunt that regulates too high passes sign-off.
      - serious
      - Project rows on the settled storage voltage and the largest device voltage, and on the shunt's turn-on and full-current voltages with mismatch.
-     - ``harvest_vstore`` and ``harvest_device_voltage`` at -10 and 0 dBm at every corner; ``shunt_on``, ``shunt_full`` and their 50-sample rows.
+     - ``harvest_vstore`` and ``harvest_device_voltage`` at -10 dBm at every corner (0 dBm by ``make harvest-0dbm``); ``shunt_on``, ``shunt_full`` and their 50-sample rows. Open: two of 50 samples miss each mismatch row.
    * - 11
      - The shunt loop is off at the typical and slow supplies, so a bench must choose its bias, and at 0 dBm the shunt's gm is 30 times that at -10 dBm, where the margin falls to about 21 degrees.
      - moderate
      - The shunt_loop bench biases vlimit at its regulated voltage with the rectifier's current and output resistance at -10 and 0 dBm, whatever the corner's supply, and prints the lower margin.
-     - ``shunt_loop_phase_margin`` at every corner.
+     - ``shunt_loop_phase_margin`` at every corner, one corner at a time (``make standins``), because ``signoff run`` refuses a bench with no corner supply on a row that gives no reason.

@@ -59,6 +59,14 @@ Every figure below is from the schematic (transistor level, with estimated wire 
 
 The trip bench prints gm/Id of every pair at its operating point. At typical: detector 27.4, detector load 26.5, subtractor pair 30.9, subtractor load 28.3, comparator input 28.6 and comparator ratio device 31.3 per volt (R1).
 
+## Where the design stands
+
+- Every block is transistors of the kit, on its schematic. The drawn core (envdet_pair and subtractor), the behavioural model, the planted faults that need them and the datasheet are not built yet.
+- The wake decision meets row 1 at every corner with 1.4 to 2.2 us in hand. The -35 dBm stretch case does not wake, because the detector output difference at -35 dBm stays under the comparator's rising trip, which is centred at +8 mV so that WAKE stays low with no identifier.
+- The comparator draws about 400 nA against 350 nA in its budget, which its settling time needs. The whole macro draws 1.28 uA at 1.2 V.
+- On the harvester side the stage-4 rectifier diode sees 1.74 V at -10 dBm, over the 1.5 V rating, and the shunt's trip spreads past its 1.22 to 1.32 V window in two of 50 mismatch samples. Both are open.
+- Each RF bench is a transient at 2.45 GHz and takes 20 to 40 minutes of ngspice, so CI takes about 45 minutes on eight cores.
+
 ## Use
 
 `make` netlists the leaf cells and runs the typical wake bench through `signoff sim`, then prints its table. `make test` is the check that CI runs: it netlists, runs the tests of the project's own measurement code, runs `signoff run` on every configuration in signoff/, and prints signoff/pending.
