@@ -26,10 +26,10 @@ vsoc soc 0 {vdd}
 xsoc socin wake soc 0 sg13g2_buf_1
 cwake wake 0 50f
 
-.save v(xdut.outa) v(xdut.outb)
 .control
 * Branch power of the identifier, as pbranch above
 let power_w = 1e-7
+save v(xdut.outa) v(xdut.outb)
 tran 1n 2.5u 0 20p
 let vd = v(xdut.outb) - v(xdut.outa)
 meas tran vd_off avg vd from=0 to=0.1u
@@ -37,6 +37,8 @@ meas tran vd_on avg vd from=2u to=2.5u
 let gain = (vd_on - vd_off) / power_w
 set gain_v_per_w = "$&gain"
 
+* A save list keeps .noise from writing its own vectors, so the list is cleared first.
+delete all
 noise v(xdut.outb, xdut.outa) vsrca dec 10 10 100meg
 setplot noise2
 let output_noise_uv = onoise_total * 1e6
