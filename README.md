@@ -36,7 +36,7 @@ Every figure below is from the schematic (transistor level, with estimated wire 
 | 2. decision offset sigma, 50 samples | 2.5 mV or less | 1.17 mV | | | R2 |
 | 3. hysteresis | 4 to 10 mV | 7.15 mV | 6.41 mV | 6.60 mV | R1 |
 | 4. current with no RF at 1.2 V | 1.6 uA or less | 1.28 uA | | | R1 |
-| 5. rectifier into 240 kohm at -10 dBm | 1.2 V or more | open | open | open | R4 (running) |
+| 5. rectifier into 240 kohm at -10 dBm | 1.2 V or more | 1.253 V | 1.242 V | 1.297 V | R4 (open in signoff run) |
 | 6. reference start-up after a 10 us ramp | 50 us or less | 10.3 us | 14.1 us | 10.0 us | R1 |
 | reference loop gain, peak | 0.7 or less | 0.332 | 0.328 | 0.314 | R1 |
 | shunt loop phase margin | 45 degrees or more | 61.5 | 68.9 | 50.1 | R3 (open in signoff run) |
@@ -54,7 +54,7 @@ Every figure below is from the schematic (transistor level, with estimated wire 
 - R1: `bash .ci/run` (`make test`) in a clean clone of commit ddf7fab, 2026-12-22. It ended SIGNOFF FAIL, because rows of the harvester side were refused (see signoff/pending) and two trip samples stopped on a time step.
 - R2: `signoff sim signoff/wurx.toml trip --corner typ` on commit cc13ce4, with the trip bench's quiet ports given their pad capacitance.
 - R3: `signoff sim signoff/wurx.toml shunt_loop --corner C` and `signoff sim signoff/wurx.toml shunt_dc --corner typ,slow,fast --samples 0`, one corner at a time for the loop, on commit cc13ce4.
-- R4: `signoff sim signoff/wurx.toml rect --corner C`, one corner at a time (`make standins`).
+- R4: `signoff sim signoff/wurx.toml rect --corner C`, one corner at a time (`make standins`), on commit 8537459.
 - R5: `signoff sim signoff/wurx.toml rect_eff --corner typ`, 2026-12-22, before commit ddf7fab.
 
 The trip bench prints gm/Id of every pair at its operating point. At typical: detector 27.4, detector load 26.5, subtractor pair 30.9, subtractor load 28.3, comparator input 28.6 and comparator ratio device 31.3 per volt (R1).

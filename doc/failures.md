@@ -42,7 +42,7 @@ The first sizes settled in 40 us at slow, because the large mirrors put several 
 At ss, 1.08 V and 0 C the NMOS cascode of the degenerated branch had only 70 mV across it, because body effect in the PMOS cascodes lowered their gate line. The PMOS cascodes now have their bulks on their own sources, and the NMOS cascode is twice as wide.
 
 ## The wake bench ran out of time
-The first wake bench (3 us lead-in and two 6 us windows, default charge tolerance) did not finish in 60 minutes of ngspice. Steps of about 5 ps, set by the truncation error of nodes that carry no RF, and 36 unit HBTs in vlimit's reference made it slow. The RF benches now raise the charge tolerance and trtol, the scored windows are 4.2 us after a 1 us lead-in, and the reference's 32-emitter side is four instances of eight emitters. A run of 0.1 us then takes about 20 s.
+The first wake bench (3 us lead-in and two 6 us windows, default charge tolerance) did not finish in 60 minutes of ngspice. Steps of about 5 ps, set by the truncation error of nodes that carry no RF, and 36 unit HBTs in vlimit's reference made it slow. The RF benches now raise the charge tolerance and trtol, the scored windows are 4.2 us after a 1 us lead-in, and the 32-emitter side of vlimit's reference is four instances of eight emitters. A run of 0.1 us then takes about 20 s. The kit draws the HBT area mismatch once an instance whatever its emitter count, so that side now averages four draws instead of 32.
 
 ## A PMOS-diode rectifier gave no current
 A Dickson of diode-connected LV PMOS gave no current into 1.27 V even with 0.6 V peak at its input, because their |Vth| is about 0.4 V. The rectifier uses NMOS diodes of L 0.5 um with their bulk on VSS. L of 0.13 um conducts less in this kit.
