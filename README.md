@@ -46,6 +46,9 @@ Every figure below is from the schematic (transistor level, with estimated wire 
 | falling trip, WAKE low with no identifier | 0 mV or more | 4.69 mV | 4.21 mV | 6.78 mV | R1 |
 | falling trip, 50 samples, lowest | 0 mV or more | 1.73 mV | | | R2 |
 | common antenna tone, time WAKE leaves its low band | 0 us | 0 us | | | R1 |
+| storage voltage harvesting at -10 dBm | 1.32 V or less | 1.256 V | SLOWV | FASTV | R6 |
+| largest device voltage at -10 dBm | 1.5 V or less | 1.738 V, open | SLOWD | FASTD | R6 |
+| input-referred noise (an estimate from .noise) | binds nothing | -54.7 dBm | | | R7 |
 | shunt turn-on voltage | 1.22 V or more | 1.250 V | 1.263 V | 1.237 V | R3 |
 | shunt full-current voltage | 1.32 V or less | 1.265 V | 1.275 V | 1.292 V | R3 |
 | shunt turn-on, 50 samples, lowest | 1.22 V or more | 1.219 V, open | | | R1 |
@@ -56,6 +59,8 @@ Every figure below is from the schematic (transistor level, with estimated wire 
 - R3: `signoff sim signoff/wurx.toml shunt_loop --corner C` and `signoff sim signoff/wurx.toml shunt_dc --corner typ,slow,fast --samples 0`, one corner at a time for the loop, on commit cc13ce4.
 - R4: `signoff sim signoff/wurx.toml rect --corner C`, one corner at a time (`make standins`), on commit 8537459.
 - R5: `signoff sim signoff/wurx.toml rect_eff --corner typ`, 2026-12-22, before commit ddf7fab.
+- R6: `bash .ci/run` in a clean clone of commit 8537459, 2026-12-22.
+- R7: `make noise` (`signoff sim signoff/wurx.toml noise --corner typ`) on commit 9211bf0. The detector output difference is 3.5 mV at -40 dBm on one branch, and the output noise from 10 Hz to 100 MHz is 118 uV rms; the estimate is the branch power whose square-law output equals that noise.
 
 The trip bench prints gm/Id of every pair at its operating point. At typical: detector 27.4, detector load 26.5, subtractor pair 30.9, subtractor load 28.3, comparator input 28.6 and comparator ratio device 31.3 per volt (R1).
 
