@@ -46,8 +46,8 @@ Every figure below is from the schematic (transistor level, with estimated wire 
 | falling trip, WAKE low with no identifier | 0 mV or more | 4.69 mV | 4.21 mV | 6.78 mV | R1 |
 | falling trip, 50 samples, lowest | 0 mV or more | 1.73 mV | | | R2 |
 | common antenna tone, time WAKE leaves its low band | 0 us | 0 us | | | R1 |
-| storage voltage harvesting at -10 dBm | 1.32 V or less | 1.256 V | SLOWV | FASTV | R6 |
-| largest device voltage at -10 dBm | 1.5 V or less | 1.738 V, open | SLOWD | FASTD | R6 |
+| storage voltage harvesting at -10 dBm | 1.32 V or less | 1.256 V | 1.263 V | 1.281 V | R6 |
+| largest device voltage at -10 dBm | 1.5 V or less | 1.738 V, open | 1.801 V | 1.709 V | R6 |
 | input-referred noise (an estimate from .noise) | binds nothing | -54.7 dBm | | | R7 |
 | shunt turn-on voltage | 1.22 V or more | 1.250 V | 1.263 V | 1.237 V | R3 |
 | shunt full-current voltage | 1.32 V or less | 1.265 V | 1.275 V | 1.292 V | R3 |
@@ -57,9 +57,9 @@ Every figure below is from the schematic (transistor level, with estimated wire 
 - R1: `bash .ci/run` (`make test`) in a clean clone of commit ddf7fab, 2026-12-22. It ended SIGNOFF FAIL, because rows of the harvester side were refused (see signoff/pending) and two trip samples stopped on a time step.
 - R2: `signoff sim signoff/wurx.toml trip --corner typ` on commit cc13ce4, with the trip bench's quiet ports given their pad capacitance.
 - R3: `signoff sim signoff/wurx.toml shunt_loop --corner C` and `signoff sim signoff/wurx.toml shunt_dc --corner typ,slow,fast --samples 0`, one corner at a time for the loop, on commit cc13ce4.
-- R4: `signoff sim signoff/wurx.toml rect --corner C`, one corner at a time (`make standins`), on commit 8537459.
+- R4: `signoff sim signoff/wurx.toml rect --corner C`, one corner at a time (`make standins`), on commit cc13ce4.
 - R5: `signoff sim signoff/wurx.toml rect_eff --corner typ`, 2026-12-22, before commit ddf7fab.
-- R6: `bash .ci/run` in a clean clone of commit 8537459, 2026-12-22.
+- R6: `bash .ci/run` in a clean clone of commit 8537459, 2026-12-22. It ended SIGNOFF OPEN after 44 minutes, with every failing item on the pending list, and gave the same wake and trip figures as R1.
 - R7: `make noise` (`signoff sim signoff/wurx.toml noise --corner typ`) on commit 9211bf0. The detector output difference is 3.5 mV at -40 dBm on one branch, and the output noise from 10 Hz to 100 MHz is 118 uV rms; the estimate is the branch power whose square-law output equals that noise.
 
 The trip bench prints gm/Id of every pair at its operating point. At typical: detector 27.4, detector load 26.5, subtractor pair 30.9, subtractor load 28.3, comparator input 28.6 and comparator ratio device 31.3 per volt (R1).
@@ -69,7 +69,7 @@ The trip bench prints gm/Id of every pair at its operating point. At typical: de
 - Every block is transistors of the kit, on its schematic. The drawn core (envdet_pair and subtractor), the behavioural model, the planted faults that need them and the datasheet are not built yet.
 - The wake decision meets row 1 at every corner with 1.4 to 2.2 us in hand. The -35 dBm stretch case does not wake, because the detector output difference at -35 dBm stays under the comparator's rising trip, which is centred at +8 mV so that WAKE stays low with no identifier.
 - The comparator draws about 400 nA against 350 nA in its budget, which its settling time needs. The whole macro draws 1.28 uA at 1.2 V.
-- On the harvester side the stage-4 rectifier diode sees 1.74 V at -10 dBm, over the 1.5 V rating, and the shunt's trip spreads past its 1.22 to 1.32 V window in two of 50 mismatch samples. Both are open.
+- On the harvester side the stage-4 rectifier diode sees 1.71 to 1.80 V at -10 dBm, over the 1.5 V rating, and the shunt's trip spreads past its 1.22 to 1.32 V window in two of 50 mismatch samples. Both are open.
 - Each RF bench is a transient at 2.45 GHz and takes 20 to 40 minutes of ngspice, so CI takes about 45 minutes on eight cores.
 
 ## Use
