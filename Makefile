@@ -1,13 +1,16 @@
 CELLS := dickson4 vlimit envdet_pair subtractor schmitt iref
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LAYOUTS := envdet_pair subtractor
+MERGED := $(LAYOUTS:%=build/merged/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 export PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
 
-.PHONY: all netlists test unit signoff pending wake-starts common-corners harvest-0dbm standins noise
+.PHONY: all netlists layouts layout-plots test unit signoff pending wake-starts common-corners harvest-0dbm offset-300 crossings bias noise
 
 # MAIN JOB
-all: netlists
+all: netlists layouts
 	signoff sim signoff/wurx.toml wake --corner typ --out build/signoff/main
 	cat build/signoff/main/spec/table.md
 
@@ -19,14 +22,39 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	$(XSCHEM) -o build/netlist -N $*.spice $< >build/netlist/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { cat build/netlist/$*.log; echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
+# LAYOUT
+# Each script draws its cell in Magic and writes build/layout/CELL.gds.
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layouts: $(LAYOUTS:%=build/layout/%.gds) $(MERGED)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/$*.tcl </dev/null >$*.log 2>&1
+	@test -s $@ || { cat build/layout/$*.log; echo "no layout $@"; exit 1; }
+
+# Extracted netlists with the fingers of each device merged, which the whole-macro benches take
+build/merged/%.spice: build/layout/%.gds layout/merge_fingers.tcl
+	@mkdir -p build/merged
+	signoff extract signoff/$*.toml $* >build/merged/$*.log 2>&1 || { cat build/merged/$*.log; exit 1; }
+	tclsh layout/merge_fingers.tcl build/extracted/$*.spice >$@
+
+# Pictures of the drawn cells for the datasheet, committed
+layout-plots: $(LAYOUTS:%=doc/plots/%_layout.png)
+
+doc/plots/%_layout.png: build/layout/%.gds layout/png.py
+	@mkdir -p doc/plots
+	$(PYTHON_EXE) layout/png.py $< $@ $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+
 # CI
-test: netlists unit signoff pending
+test: netlists layouts unit signoff pending
 
 unit:
 	tclsh tests/measure.test
 	tclsh tests/iref_loop.test
+	tclsh tests/merge_fingers.test
 
-signoff: netlists
+signoff: netlists layouts
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -39,22 +67,26 @@ pending:
 # LONG RUNS OUTSIDE CI
 # The wake bench started with the comparator forced each way, the common bench at the slow
 # and fast corners, and the harvest bench at 0 dBm. Each is an RF run of 20 minutes or more.
-wake-starts: netlists
-	signoff sim signoff/wurx.toml wake_start_high --corner typ --out build/signoff/wake_start_high
-	signoff sim signoff/wurx.toml wake_start_low --corner typ --out build/signoff/wake_start_low
+wake-starts: netlists layouts
+	signoff sim signoff/wurx.toml wake_start_high wake_start_low --corner typ --out build/signoff/wake_starts
 
-common-corners: netlists
+common-corners: netlists layouts
 	signoff sim signoff/wurx.toml common --corner slow,fast --out build/signoff/common_corners
 
 harvest-0dbm: netlists
-	signoff sim signoff/wurx.toml harvest --corner typ,slow,fast --at prf=0 --out build/signoff/harvest_0dbm
+	signoff sim signoff/wurx.toml harvest --corner typ,slow,fast --at prf=0 -j 3 --out build/signoff/harvest_0dbm
 
-# Rows that signoff run refuses, because their benches have no corner supply, one corner at a time
-standins: netlists
-	for corner in typ slow fast; do \
-		signoff sim signoff/wurx.toml rect --corner $$corner --out build/signoff/rect_$$corner || exit 1; \
-		signoff sim signoff/wurx.toml shunt_loop --corner $$corner --out build/signoff/shunt_loop_$$corner || exit 1; \
-	done
+# The offset over 300 samples, for a sigma with a 4% standard error
+offset-300: netlists layouts
+	signoff sim signoff/wurx.toml trip --corner typ --samples 300 -j 4 --out build/signoff/offset_300
+
+# Each block's shortest bench at the crossings of the operating range
+crossings: netlists layouts
+	signoff sim signoff/extra/crossings.toml trip startup iref_loop shunt_dc shunt_loop rect --corner fast_low,slow_bcs,fast_wcs --samples 0 -j 2 --out build/signoff/crossings
+
+# Detector current and gm/Id of each pair, on the schematic
+bias: netlists
+	signoff sim signoff/wurx.toml bias --corner typ,slow,fast --schematic --out build/signoff/bias
 
 # The input-referred noise estimate, which no binding row asks signoff run for
 noise: netlists

@@ -8,13 +8,13 @@ cres OUT VSS 2.11p
 .ends bank
 
 * BRANCH L-MATCH
-* Shunt C and series L into the detector input (about 0.15 pF with 1 ohm in series at typical,
-* 0.13 pF at slow and 0.17 pF at fast). Tuned for the largest swing at the worst of the three,
-* which gives 4.5 to 5.2 times the source's open-circuit voltage at RFA.
+* Shunt C and series L into the detector input of the extracted core. Tuned for the largest
+* swing at the worst of the three corners, which gives 3.7 to 3.9 times the source's
+* open-circuit voltage at the detector gates in a small-signal run.
 .subckt match_branch IN OUT VSS
 cpar IN VSS 0.065p
-lser IN n1 23.8n
-rser n1 OUT 18.3
+lser IN n1 21n
+rser n1 OUT 16.2 $ Q of 20 at 2.45 GHz
 .ends match_branch
 
 * WILKINSON DIVIDER

@@ -34,11 +34,14 @@ cwake wake 0 50f
 .param iprobe={15.2u*6.89**((prf+10)/10) - 1.1u}
 iprobe 0 probe {iprobe}
 xprobe probe probe 0 vlimit
-* The probe alone would also solve near 5 V, where the overdriven mirrors turn the shunt off.
-* A clamp from 1.2 V rules that out and draws under 0.1 nA at 1.3 V.
+* vlimit's own clamp now rules out the operating point near 5 V. The operating point of the
+* whole deck still fails at slow or fast without help, so the probe keeps a clamp from 1.2 V,
+* which draws under 0.1 nA at 1.3 V, the shunt gates get a guess, and every node gets 1 Tohm.
 dprobe probe clamp dideal
 vclamp clamp 0 1.2
 .model dideal d(is=1e-15 n=1)
+.option rshunt=1e12
+.nodeset v(probe)=1.27 v(xprobe.g)=0.5 v(xshunt.g)=0.5
 
 .param vstart=1.26
 .ic v(vstore)={vstart} v(xrect.o3)={0.75*vstart} v(xrect.o2)={0.5*vstart} v(xrect.o1)={0.25*vstart}
@@ -56,9 +59,9 @@ meas tran early avg v(vstore) from=2u to=2.5u
 meas tran late avg v(vstore) from=2.5u to=3u
 
 * STRESS
-* The 1.5 V rating is the LV MOS one, so the figure takes every MOS terminal pair (bulk on VSS
-* in dickson4). The pump capacitors see the RF swing on top of their stage voltage, and their
-* largest voltage is printed apart as cap_v.
+* The 1.5 V rating covers drain-source, gate-source and gate-drain. The rectifier's diodes have
+* the gate on the drain, so each one sees the voltage between its two nodes. Every vlimit node lies
+* between VSS and VSTORE, so VSTORE bounds its devices, and the shunt stack is taken pair by pair.
 let x1 = v(xrect.x1)
 let x2 = v(xrect.x2)
 let x3 = v(xrect.x3)
@@ -67,6 +70,8 @@ let o1 = v(xrect.o1)
 let o2 = v(xrect.o2)
 let o3 = v(xrect.o3)
 let top = v(vstore)
+let gate = v(xshunt.g)
+let mid = v(xshunt.m)
 let across = vecmax(abs(x1))
 let across = max(across, vecmax(abs(x1 - o1)))
 let across = max(across, vecmax(abs(o1 - x2)))
@@ -75,15 +80,29 @@ let across = max(across, vecmax(abs(o2 - x3)))
 let across = max(across, vecmax(abs(x3 - o3)))
 let across = max(across, vecmax(abs(o3 - x4)))
 let across = max(across, vecmax(abs(x4 - top)))
-let across = max(across, vecmax(abs(x4)))
 let across = max(across, vecmax(abs(top)))
-let across = max(across, vecmax(abs(top - v(xshunt.m))))
-let across = max(across, vecmax(abs(v(xshunt.m))))
+let across = max(across, vecmax(abs(top - mid)))
+let across = max(across, vecmax(abs(gate - mid)))
+let across = max(across, vecmax(abs(gate - top)))
+let across = max(across, vecmax(abs(mid)))
+let across = max(across, vecmax(abs(gate)))
+
+* Terminals against the VSS bulk of the rectifier NMOS. These are junctions, which the 1.5 V
+* rating does not cover, so the figure is printed and binds nothing.
+let bulk = vecmax(abs(x2))
+let bulk = max(bulk, vecmax(abs(x3)))
+let bulk = max(bulk, vecmax(abs(x4)))
+let bulk = max(bulk, vecmax(abs(o1)))
+let bulk = max(bulk, vecmax(abs(o2)))
+let bulk = max(bulk, vecmax(abs(o3)))
+
+* The pump capacitors see the RF swing on top of their stage voltage, and their largest voltage
+* is printed apart as cap_v.
 let pump = vecmax(abs(v(rfh) - x1))
 let pump = max(pump, vecmax(abs(v(rfh) - x2)))
 let pump = max(pump, vecmax(abs(v(rfh) - x3)))
 let pump = max(pump, vecmax(abs(v(rfh) - x4)))
-let pump = max(pump, vecmax(abs(top - v(xshunt.g))))
+let pump = max(pump, vecmax(abs(top - gate)))
 
 * Print nothing while the storage node still drifts between the last two windows.
 if abs(late - early) < 2m
@@ -91,6 +110,8 @@ if abs(late - early) < 2m
   echo "vstore_v = $&vstore_v"
   let max_device_v = across
   echo "max_device_v = $&max_device_v"
+  let bulk_v = bulk
+  echo "bulk_v = $&bulk_v"
   let cap_v = pump
   echo "cap_v = $&cap_v"
 end

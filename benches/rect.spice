@@ -23,11 +23,14 @@ rload out 0 240k
 * run starts there.
 iprobe 0 probe 10u
 xprobe probe probe 0 vlimit
-* The probe alone would also solve near 5 V, where the overdriven mirrors turn the shunt off.
-* A clamp from 1.2 V rules that out and draws under 0.1 nA at 1.3 V.
+* vlimit's own clamp now rules out the operating point near 5 V. The operating point of the
+* whole deck still fails at slow or fast without help, so the probe keeps a clamp from 1.2 V,
+* which draws under 0.1 nA at 1.3 V, the shunt gates get a guess, and every node gets 1 Tohm.
 dprobe probe clamp dideal
 vclamp clamp 0 1.2
 .model dideal d(is=1e-15 n=1)
+.option rshunt=1e12
+.nodeset v(probe)=1.27 v(xprobe.g)=0.5 v(xshunt.g)=0.5
 
 .param vstart=1.26
 .ic v(out)={vstart} v(xrect.o3)={0.75*vstart} v(xrect.o2)={0.5*vstart} v(xrect.o1)={0.25*vstart}

@@ -5,6 +5,7 @@ vsupply vdd 0 1.45
 xshunt vdd vdd 0 vlimit
 
 .control
+* TURN-ON AND FULL CURRENT
 * Sweep downwards from the regulated state. An upward DC continuation can stall on a
 * branch with the comparator starved, which no transient reaches.
 dc vsupply 1.45 0.9 -1m
@@ -23,6 +24,28 @@ if length(on_v) > 0
 end
 if length(full_v) > 0
   echo "full_v = $&full_v"
+end
+
+* LEAST CURRENT FROM 1.32 V TO 5 V AND BACK
+* Above about 3 V the mirrors starve the shunt gate, and the clamp must hold it up in both
+* sweep directions. The least current is printed only when both sweeps reached their ends.
+dc vsupply 1.32 5 10m
+let rising = -i(vsupply)
+let rising_end = v(vdd)[length(rising) - 1]
+let rising_least = vecmin(rising)
+set up_end = "$&rising_end"
+set up_least = "$&rising_least"
+
+dc vsupply 5 1.32 -10m
+let falling = -i(vsupply)
+let falling_end = v(vdd)[length(falling) - 1]
+let falling_least = vecmin(falling)
+
+if $up_end > 4.99
+  if falling_end < 1.33
+    let least_ua = min($up_least, falling_least) * 1e6
+    echo "least_ua = $&least_ua"
+  end
 end
 .endc
 .end

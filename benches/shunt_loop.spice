@@ -9,12 +9,6 @@ shunt_loop: storage-node shunt regulator, loop gain broken at SENSE with the boa
 irect 0 vdd {irect + 1.2/rrect}
 rrect vdd 0 {rrect}
 
-* The linear model would reach 4 V open-circuit, where the overdriven mirrors leave a second
-* operating point with the shunt off. A bench clamp from 1.5 V removes it and draws nothing at 1.3 V.
-dclamp vdd clamp dideal
-vclamp clamp 0 1.5
-.model dideal d(is=1e-15 n=1)
-
 * STORAGE NODE
 con vdd 0 10p $ decoupling inside dickson4
 xstore vdd 0 cstore
@@ -25,8 +19,15 @@ cinject inject sense 1
 vinject inject 0 dc 0 ac 1
 xshunt vdd sense 0 vlimit
 
+* STARTING GUESS
+* The linear model would reach 15 V open-circuit, and without a guess the operating point fails
+* at slow and fast. 1 Tohm from every node, 1 pA per volt, and a guess near regulation settle it.
+.option rshunt=1e12
+.nodeset v(vdd)=1.27 v(xshunt.g)=0.6
+
 .control
 * -10 DBM
+* The phase is unwrapped from +180 or -180 at DC, so it is brought into -360 to 0 before use.
 ac dec 40 0.1 100meg
 let loop = -v(vdd)/v(sense)
 let loopdb = db(loop)
@@ -34,6 +35,9 @@ let phase = 180/pi*cph(loop)
 meas ac crossing when loopdb=0 fall=1
 if length(crossing) > 0
   meas ac phase_c find phase at=crossing
+  if phase_c > 0
+    let phase_c = phase_c - 360
+  end
   set margin_low = "$&phase_c"
 end
 unlet crossing
@@ -49,6 +53,9 @@ let phase = 180/pi*cph(loop)
 meas ac crossing when loopdb=0 fall=1
 if length(crossing) > 0
   meas ac phase_c find phase at=crossing
+  if phase_c > 0
+    let phase_c = phase_c - 360
+  end
   set margin_high = "$&phase_c"
 end
 

@@ -1,8 +1,9 @@
-* Reference start-up after a 10 us supply ramp
+* Reference start-up after a 10 us and a 10 ms supply ramp
 .include board.spice
 
 * SUPPLY
-vramp ramp 0 pwl(0 0 10u {vdd})
+.param tramp=10u
+vramp ramp 0 pwl(0 0 {tramp} {vdd})
 rsource ramp vdd 10
 xlimit vdd vdd 0 vlimit
 
@@ -22,7 +23,10 @@ vcopy copy 0 60m
 xcopy copy 0 0 rhigh w=1u l=81u b=9 m=1
 bkelvin kelvin 0 v=temper+273.15
 
+.save i(vprobe) i(vcopy) v(kelvin) v(vdd) @n.xref.xms1.nsg13_lv_pmos[ids]
+
 .control
+* FAST RAMP
 tran 0.1u 300u 0 0.1u
 let final = i(vprobe)[length(i(vprobe))-1]
 let rcopy = 60m/abs(i(vcopy)[length(i(vcopy))-1])
@@ -43,6 +47,27 @@ if (ratio ge 0.5) & (ratio le 2)
   print settle_us
 else
   echo "startup: final current outside 0.5 to 2 times Vt ln 8 / R, no settle time"
+end
+
+* SLOW RAMP
+* A storage node charged by the harvester rises over milliseconds. Settling is counted from
+* the end of the ramp, and the injector's peak current shows that the start-up branch acted.
+alterparam tramp=10m
+reset
+tran 1u 10.3m 0 1u
+let slow_final = i(vprobe)[length(i(vprobe))-1]
+let rcopy = 60m/abs(i(vcopy)[length(i(vcopy))-1])
+let kelvin = v(kelvin)[length(v(kelvin))-1]
+let expected = 1.380649e-23*kelvin/1.602176634e-19*ln(8)/rcopy
+let slow_ratio = slow_final/expected
+let inject_na = vecmax(abs(@n.xref.xms1.nsg13_lv_pmos[ids]))*1e9
+print slow_ratio inject_na
+let slow_outside = abs(i(vprobe)-slow_final) gt 0.05*abs(slow_final)
+let slow_ramp_settle_us = max(vecmax(time*slow_outside) - 10m, 0)*1e6
+if (slow_ratio ge 0.5) & (slow_ratio le 2)
+  print slow_ramp_settle_us
+else
+  echo "startup: final current after the slow ramp outside 0.5 to 2 times Vt ln 8 / R, no settle time"
 end
 .endc
 .end

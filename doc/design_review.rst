@@ -1,7 +1,10 @@
 Design review record
 ====================
 
-The plan was reviewed twice before design work, by reading the specification and the plan and working concrete cases through them by hand. No simulation was run in either review. Each row below is a failing case that held for the plan, the fix that the design now carries (or the reason for none), and the test or run that covers it. A row marked planned has no covering run yet, and stands in ``signoff/pending``.
+The plan was reviewed twice before design work, by reading the specification and the plan and working concrete cases through them by hand, and no simulation was run in either review. The first whole circuit was then reviewed with operating points and millisecond transients of the shunt regulator on the rectifier's Norton model, and the changed plan once more in the same way. Each row below is a failing case, the fix that the design now carries (or the reason for none), and the test or run that covers it. A row marked planned has no covering run yet, and stands in ``signoff/pending``.
+
+Review of the plan
+------------------
 
 .. list-table::
    :header-rows: 1
@@ -25,13 +28,13 @@ The plan was reviewed twice before design work, by reading the specification and
    * - 3
      - Hysteresis is proportional to absolute temperature, and ratio mismatch of 30 um2 devices puts 3-sigma parts over 10 mV at 70 C.
      - serious
-     - Ratio devices of 60 um2 PMOS, a = 17/15, 7.2 mV at 27 C.
-     - ``hysteresis`` at every corner. Planned: a 50-sample row holding every sample between 4.4 and 8.7 mV at typical.
+     - Ratio devices of 68 um2 PMOS, a = 19/17, 6.4 mV at 27 C.
+     - ``hysteresis`` at every corner, and ``hysteresis_mismatch``, which holds every one of 50 samples at typical between 4.4 and 8.7 mV (4.67 to 7.60 mV on the drawn core).
    * - 4
      - A sigma from 50 samples has a 10% standard error, so a true 2.2 mV design fails the 2.5 mV row about 8% of the time.
      - moderate
      - Design target of 1.8 mV with every pair in the budget.
-     - ``offset_sigma`` at 50 samples. Planned: the 300-sample make target with its recorded result.
+     - ``offset_sigma`` at 50 samples, and ``make offset-300``: 1.25 mV over 300 samples on the drawn core.
    * - 5
      - A start-up branch that does not work leaves the core at its leakage, which is constant, so a settling figure taken against the run's own final value passes.
      - serious
@@ -52,17 +55,98 @@ The plan was reviewed twice before design work, by reading the specification and
      - minor
      - The degenerated device has its bulk on VSS, so I = Vt ln 8 / R, with R of 1.21 Mohm for 50 nA.
      - startup bench, which prints the final current against the corner's expected value.
+
+Review of the first whole circuit and of the changed plan
+---------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
    * - 9
+     - With 100 nF on the storage node and the shunt settled at -10 dBm, a step to 0 dBm drives VSTORE to 1.54 to 1.56 V and the step back pulls it to 1.01 to 1.04 V, because the shunt gate is slewed by about 15 nA on 34 pF.
+     - serious
+     - Open. The shunt gate still has no large-signal path. Three attempts at a source and sink path driven from the reference are recorded with the design failures; the best peaked at 1.313 to 1.357 V but oscillated with the on-chip capacitance alone.
+     - The storage bench (``storage_peak``, ``storage_floor``) at every corner and over 50 samples at typical and at fast.
+   * - 10
+     - ``signoff run`` refused the rect and shunt_loop benches, which apply no corner supply, because the locked rows gave no reason, so row 5 and the shunt's phase margin were never judged in CI.
+     - serious
+     - The locked rows now give their reason, and the project's stand-in rows and the ``standins`` target are gone.
+     - CI judges ``rectifier_vout`` and ``shunt_loop_phase_margin`` at every corner, and the planted ``rect_cut_short`` must fail row 5.
+   * - 11
+     - The shunt's trip spread over 50 samples with a sigma of 18 mV, and two samples missed each side of its 1.22 to 1.32 V window.
+     - moderate
+     - Eight HBT instances on each side of the reference in place of four, with the divider recentred. Over 50 samples the trip sigma is 14.8 mV (on) and 15.1 mV (full) against the 12 mV aimed at, and every sample lies inside 1.22 to 1.32 V.
+     - ``shunt_on_mismatch`` and ``shunt_full_mismatch`` over 50 samples.
+   * - 12
+     - The stress figure took the stage-4 diode's gate and drain against its bulk on VSS (1.71 to 1.80 V), which is not what the 1.5 V rating covers.
+     - moderate
+     - The row takes the two nodes of each rectifier diode and every pair of the shunt's devices, with VSTORE bounding those of vlimit. The voltages against the VSS bulk are printed apart as ``bulk_v`` and bind nothing.
+     - ``harvest_device_voltage`` at -10 dBm at every corner in CI, and at 0 dBm by ``make harvest-0dbm``.
+   * - 13
+     - On a slow supply ramp the start-up sense node followed VDD, so the injector never conducted and the core started from leakage alone.
+     - minor
+     - The sense node has a 100 Mohm rhigh pull-down against a 1:1 copy of the core current, so the injector stays armed until the core reaches about a quarter of its current. On a 10 ms ramp the core still reaches that quarter at about 0.4 V of supply at typical, where the injector can pass only about 0.1 nA, and the bench prints that peak as ``inject_na``.
+     - ``iref_startup_slow_ramp`` (10 ms ramp, settling counted from the end of the ramp) at every corner. The planted ``startup_open`` still fails ``iref_startup`` at slow (154 us).
+   * - 14
+     - The replica sat at 0.16 V drain to source against 0.88 V for the detectors, so the detectors drew 212 nA each at typical, 4.2 times the replica.
+     - minor
+     - The replica is a detector finger under a third of a load, so its drain sits at the detectors' output level, and a PMOS copy of its current is returned against the reference at IBIAS. The detectors carry 150 nA at typical, 103 nA at slow and 265 nA at fast.
+     - The drawn cell's own row ``supply_ratio`` (1.006 to 1.052 on the extracted cell), and ``make bias``, which prints the detector current and gm/Id of each pair on the schematic.
+   * - 15
+     - At fast the shunt is fully on above 1.29 V, so the wake bench's 1.32 V precharge slides through the scored windows.
+     - minor
+     - The wake bench prints the range of VSTORE over its scored windows.
+     - The wake bench: 1.302 to 1.320 V at fast, 1.199 to 1.203 V at typical and 1.079 to 1.082 V at slow.
+   * - 16
+     - The shunt collapsed between 2.9 and 3.4 V, so a start from 3 V could not show that the high state was gone.
+     - serious
+     - An overvoltage clamp pulls the shunt gate up from 2.6 V (fast) to 3.5 V (slow). The shunt sinks at least 192 uA from 1.32 to 5 V at every corner, and a start from 5 V returns to 1.27 to 1.29 V. The shunt_loop bench lost its clamp; the rect and harvest probes keep theirs as an aid to the operating point, and their comments say so.
+     - ``shunt_least_current`` (the least current from 1.32 to 5 V and back, at least 105 uA) at every corner, and ``storage_return`` (a start from 5 V at 0 dBm).
+   * - 17
+     - Hundreds of nA on the shunt gate do not hold a charge from 0 V at 0 dBm, which peaked at 1.351 to 1.354 V.
+     - serious
+     - Open, as row 9.
+     - The storage bench, sized on the charge from 0 V at 0 dBm at fast.
+   * - 18
+     - A fast part whose trip sits 2 sigma high peaks near 1.34 V on a step while every nominal row passes.
+     - moderate
+     - The storage rows also run over 50 samples at typical and at fast.
+     - ``storage_peak_mismatch``, ``storage_peak_mismatch_fast``, ``storage_floor_mismatch`` and ``storage_floor_mismatch_fast``.
+   * - 19
+     - Q-20 banks inside the band give about 2 dB of imbalance at 10 to 12 dB of loss, so the antenna bench at -27 dBm sees 1 to 2 mV of detector output difference.
+     - moderate
+     - Planned: the antenna bench runs at about -15 dBm at the antenna, stated in the deck, and the imbalance sweep starts at 1 dB.
+     - Planned: the antenna bench and the model's imbalance sweep, which come with the behavioural model.
+
+Cases from the second reading of the plan
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A
      - With the trips at plus and minus 3.3 mV about the offset, a part whose offset passes 3.3 mV holds WAKE high with no RF or with equal tones, and WAKE is defined only while A or B carries the identifier.
      - serious
      - WAKE is defined as low with no identifier and with equal tones. The comparator's input mirror is 9 units on B against 7 on A, which centres the trips near +8 mV, so the falling trip stays above zero with mismatch.
      - ``wake_low_without_identifier`` at every corner and over 50 samples, and ``common_tone_keeps_state`` (one antenna tone through the divider).
-   * - 10
+   * - B
      - No row limits the storage voltage, so a shunt that regulates too high passes sign-off.
      - serious
      - Project rows on the settled storage voltage and the largest device voltage, and on the shunt's turn-on and full-current voltages with mismatch.
      - ``harvest_vstore`` and ``harvest_device_voltage`` at -10 dBm at every corner (0 dBm by ``make harvest-0dbm``); ``shunt_on``, ``shunt_full`` and their 50-sample rows. Open: two of 50 samples miss each mismatch row.
-   * - 11
+   * - C
      - The shunt loop is off at the typical and slow supplies, so a bench must choose its bias, and at 0 dBm the shunt's gm is 30 times that at -10 dBm, where the margin falls to about 21 degrees.
      - moderate
      - The shunt_loop bench biases vlimit at its regulated voltage with the rectifier's current and output resistance at -10 and 0 dBm, whatever the corner's supply, and prints the lower margin.

@@ -15,11 +15,35 @@ C {iopin.sym} -700 -220 0 0 {name=p5 lab=IBIAS}
 C {iopin.sym} -700 -200 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -700 -180 0 0 {name=p7 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 100 0 0 {name=M1 l=7u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {one third of a detector, 50 nA} -370 140 0 0 0.2 0.2 {}
-C {lab_pin.sym} -380 70 0 0 {name=p10 lab=IBIAS}
+T {one detector finger, 50 nA} -370 140 0 0 0.2 0.2 {}
+C {lab_pin.sym} -380 70 0 0 {name=p10 lab=REP}
 C {lab_pin.sym} -420 100 0 0 {name=p11 lab=IBIAS}
 C {lab_pin.sym} -380 130 0 0 {name=p12 lab=VSS}
 C {lab_pin.sym} -380 100 0 1 {name=p13 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 -100 0 0 {name=MR l=3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {a third of a load, so REP sits at the detector outputs} -370 -160 0 0 0.2 0.2 {}
+C {lab_pin.sym} -380 -130 0 0 {name=p42 lab=VDD}
+C {lab_pin.sym} -420 -100 0 0 {name=p43 lab=REP}
+C {lab_pin.sym} -380 -70 0 0 {name=p44 lab=REP}
+C {lab_pin.sym} -380 -100 0 1 {name=p45 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} -650 -100 0 0 {name=MQ l=3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {copies the replica current} -620 -160 0 0 0.2 0.2 {}
+C {lab_pin.sym} -630 -130 0 0 {name=p46 lab=VDD}
+C {lab_pin.sym} -670 -100 0 0 {name=p47 lab=REP}
+C {lab_pin.sym} -630 -70 0 0 {name=p48 lab=SENSE}
+C {lab_pin.sym} -630 -100 0 1 {name=p49 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} -650 100 0 0 {name=MN l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -630 70 0 0 {name=p50 lab=SENSE}
+C {lab_pin.sym} -670 100 0 0 {name=p51 lab=SENSE}
+C {lab_pin.sym} -630 130 0 0 {name=p52 lab=VSS}
+C {lab_pin.sym} -630 100 0 1 {name=p53 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} -900 100 0 0 {name=MP l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {returns it against the reference at IBIAS,
+so the loop sets the detector gates} -870 140 0 0 0.2 0.2 {}
+C {lab_pin.sym} -880 70 0 0 {name=p54 lab=IBIAS}
+C {lab_pin.sym} -920 100 0 0 {name=p55 lab=SENSE}
+C {lab_pin.sym} -880 130 0 0 {name=p56 lab=VSS}
+C {lab_pin.sym} -880 100 0 1 {name=p57 lab=VSS}
 C {sg13g2_pr/rhigh.sym} -200 -100 0 0 {name=R1 w=0.5u l=60u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 T {180 k, far above the gate's RF impedance} -180 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} -200 -130 0 0 {name=p14 lab=IBIAS}

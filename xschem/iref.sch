@@ -71,7 +71,7 @@ C {lab_pin.sym} 1820 110 0 0 {name=l47 sig_type=std_logic lab=d6}
 C {lab_pin.sym} 1780 140 0 1 {name=l48 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 1820 170 0 0 {name=l49 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1820 140 0 0 {name=l50 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -300 0 0 {name=MS2 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -300 0 0 {name=MS2 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -330 0 0 {name=l51 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2380 -300 0 1 {name=l52 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} 2420 -270 0 0 {name=l53 sig_type=std_logic lab=sense}
@@ -81,11 +81,9 @@ C {lab_pin.sym} 2720 -330 0 0 {name=l55 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2680 -300 0 1 {name=l56 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 2720 -270 0 0 {name=l57 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 2720 -300 0 0 {name=l58 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=MS3 l=5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 2420 0 0 0 {name=R2 w=0.5u l=36800u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2420 -30 0 0 {name=l59 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 2380 0 0 1 {name=l60 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2420 30 0 0 {name=l61 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2420 0 0 0 {name=l62 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 2720 0 0 0 {name=C1 model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
 C {lab_pin.sym} 2720 -30 0 0 {name=l63 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 2720 30 0 0 {name=l64 sig_type=std_logic lab=VSS}
@@ -105,8 +103,10 @@ T {IDET copies the M2 branch, cascoded
 against the supply range} 1260 -330 0 0 0.2 0.2 {}
 T {ISUB copies the M1 branch, and M6C
 gives M6 the Vds of M1} 1860 -30 0 0 0.2 0.2 {}
-T {MS2 holds sense at VDD while the core runs,
-so only the MS3 leak flows (2 nA at ff, 70 C)} 2460 -380 0 0 0.2 0.2 {}
+T {MS2 copies the core 1:1, so R2 pulls sense low
+until the core reaches a quarter of its current} 2460 -380 0 0 0.2 0.2 {}
+T {100 Mohm, 12 nA at 1.2 V: a leak would let a
+slow ramp start the core without MS1} 2460 60 0 0 0.2 0.2 {}
 T {long and narrow to limit the start-up kick} 2760 -330 0 0 0.2 0.2 {}
 T {C1 holds sense low while VDD ramps,
-so MS1 injects into the NMOS diodes} 2460 60 0 0 0.2 0.2 {}
+so MS1 injects into the NMOS diodes} 2760 60 0 0 0.2 0.2 {}

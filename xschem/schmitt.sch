@@ -9,7 +9,7 @@ C {iopin.sym} -1100 -380 0 0 {name=p1 lab=INB}
 C {iopin.sym} -1100 -360 0 0 {name=p2 lab=WAKE}
 C {iopin.sym} -1100 -340 0 0 {name=p3 lab=VDD}
 C {iopin.sym} -1100 -320 0 0 {name=p4 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} -700 -400 0 0 {name=MDA l=2u w=30u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -700 -400 0 0 {name=MDA l=2u w=34u ng=17 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -680 -430 -680 -450 {}
 C {lab_pin.sym} -680 -450 0 1 {name=l1 sig_type=std_logic lab=VDD}
 N -680 -370 -680 -350 {}
@@ -17,8 +17,8 @@ C {lab_pin.sym} -680 -350 0 1 {name=l2 sig_type=std_logic lab=latch_a}
 N -720 -400 -740 -400 {}
 C {lab_pin.sym} -740 -400 0 0 {name=l3 sig_type=std_logic lab=latch_a}
 N -680 -400 -680 -430 {}
-T {diode, 15 units of 2u x 2u} -760 -338 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 -400 0 0 {name=MCA l=2u w=34u ng=17 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {diode, 17 units of 2u x 2u} -760 -338 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 -400 0 0 {name=MCA l=2u w=38u ng=19 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -280 -430 -280 -450 {}
 C {lab_pin.sym} -280 -450 0 1 {name=l4 sig_type=std_logic lab=VDD}
 N -280 -370 -280 -350 {}
@@ -26,8 +26,8 @@ C {lab_pin.sym} -280 -350 0 1 {name=l5 sig_type=std_logic lab=latch_a}
 N -320 -400 -340 -400 {}
 C {lab_pin.sym} -340 -400 0 0 {name=l6 sig_type=std_logic lab=latch_b}
 N -280 -400 -280 -430 {}
-T {cross, 17 units: a = 17/15} -360 -338 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -400 0 0 {name=MCB l=2u w=34u ng=17 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {cross, 19 units: a = 19/17} -360 -338 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -400 0 0 {name=MCB l=2u w=38u ng=19 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 120 -430 120 -450 {}
 C {lab_pin.sym} 120 -450 0 1 {name=l7 sig_type=std_logic lab=VDD}
 N 120 -370 120 -350 {}
@@ -35,8 +35,8 @@ C {lab_pin.sym} 120 -350 0 1 {name=l8 sig_type=std_logic lab=latch_b}
 N 80 -400 60 -400 {}
 C {lab_pin.sym} 60 -400 0 0 {name=l9 sig_type=std_logic lab=latch_a}
 N 120 -400 120 -430 {}
-T {2 n Vt ln a = 6.6 mV at 27 C} 40 -338 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -400 0 0 {name=MDB l=2u w=30u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {a = 19/17 centres the hysteresis near 6.5 mV at 27 C} 40 -338 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -400 0 0 {name=MDB l=2u w=34u ng=17 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 520 -430 520 -450 {}
 C {lab_pin.sym} 520 -450 0 1 {name=l10 sig_type=std_logic lab=VDD}
 N 520 -370 520 -350 {}

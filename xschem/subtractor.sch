@@ -47,7 +47,7 @@ N 480 -200 460 -200 {}
 C {lab_pin.sym} 460 -200 0 0 {name=l12 sig_type=std_logic lab=INB}
 N 520 -200 520 -230 {}
 T {bulk on tail: 4 Vt headroom at ss 1.08 V 0 C} 440 -138 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 0 0 0 {name=MKA l=1u w=15u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 0 0 0 {name=MKA l=1u w=15u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -280 -30 -280 -50 {}
 C {lab_pin.sym} -280 -50 0 1 {name=l13 sig_type=std_logic lab=OUTA}
 N -280 30 -280 50 {}
@@ -57,7 +57,7 @@ C {lab_pin.sym} -340 0 0 0 {name=l15 sig_type=std_logic lab=OUTA}
 N -280 0 -220 0 {}
 C {lab_pin.sym} -220 0 0 1 {name=l16 sig_type=std_logic lab=VSS}
 T {self-cascode top, keeps MLA drain near 3 Vt} -360 62 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=MKB l=1u w=15u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=MKB l=1u w=15u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 520 -30 520 -50 {}
 C {lab_pin.sym} 520 -50 0 1 {name=l17 sig_type=std_logic lab=OUTB}
 N 520 30 520 50 {}
@@ -67,7 +67,7 @@ C {lab_pin.sym} 460 0 0 0 {name=l19 sig_type=std_logic lab=OUTB}
 N 520 0 580 0 {}
 C {lab_pin.sym} 580 0 0 1 {name=l20 sig_type=std_logic lab=VSS}
 T {self-cascode top} 440 62 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 160 0 0 {name=MLA l=6u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 160 0 0 {name=MLA l=6u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -280 130 -280 110 {}
 C {lab_pin.sym} -280 110 0 1 {name=l21 sig_type=std_logic lab=cascode_a}
 N -280 190 -280 210 {}
@@ -75,8 +75,8 @@ C {lab_pin.sym} -280 210 0 1 {name=l22 sig_type=std_logic lab=VSS}
 N -320 160 -340 160 {}
 C {lab_pin.sym} -340 160 0 0 {name=l23 sig_type=std_logic lab=OUTA}
 N -280 160 -280 190 {}
-T {5 units of 2u x 6u, 60 um2 for matching} -360 222 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 160 0 0 {name=MLB l=6u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {4 units of 2.5u x 6u, 60 um2 for matching} -360 222 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 160 0 0 {name=MLB l=6u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 520 130 520 110 {}
 C {lab_pin.sym} 520 110 0 1 {name=l24 sig_type=std_logic lab=cascode_b}
 N 520 190 520 210 {}
@@ -84,7 +84,7 @@ C {lab_pin.sym} 520 210 0 1 {name=l25 sig_type=std_logic lab=VSS}
 N 480 160 460 160 {}
 C {lab_pin.sym} 460 160 0 0 {name=l26 sig_type=std_logic lab=OUTB}
 N 520 160 520 190 {}
-T {5 units of 2u x 6u} 440 222 0 0 0.2 0.2 {}
+T {4 units of 2.5u x 6u} 440 222 0 0 0.2 0.2 {}
 T {BIAS AND TAIL} -400 -520 0 0 0.3 0.3 {}
 T {PMOS PAIR} -400 -320 0 0 0.3 0.3 {}
 T {SELF-CASCODE DIODE LOADS} -400 -120 0 0 0.3 0.3 {}

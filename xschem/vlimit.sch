@@ -7,14 +7,14 @@ E {}
 C {iopin.sym} -600 -600 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -600 -560 0 0 {name=p7 lab=SENSE}
 C {iopin.sym} -600 -520 0 0 {name=p8 lab=VSS}
-T {Storage-node shunt regulator: Brokaw comparator, mirrors, stacked NMOS shunt} -600 -720 0 0 0.4 0.4 {}
-C {sg13g2_pr/rhigh.sym} -400 -400 0 0 {name=R1 w=0.5u l=12819u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+T {Storage-node shunt regulator: Brokaw comparator, mirrors, stacked NMOS shunt, overvoltage clamp} -600 -720 0 0 0.4 0.4 {}
+C {sg13g2_pr/rhigh.sym} -400 -400 0 0 {name=R1 w=0.5u l=13839u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -400 -430 0 1 {name=l1 lab=SENSE}
 C {lab_pin.sym} -400 -370 0 1 {name=l2 lab=b}
 C {sg13g2_pr/rhigh.sym} -400 -200 0 0 {name=R2 w=0.5u l=37916u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -400 -230 0 1 {name=l3 lab=b}
 C {lab_pin.sym} -400 -170 0 1 {name=l4 lab=VSS}
-T {divider 37.9M / 112.1M: trip 1.265 V, 8 nA} -380 -300 0 0 0.2 0.2 {}
+T {divider 40.9M / 112.1M: trip 1.265 V with eight-instance sides, 8 nA} -380 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} -100 -100 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} -80 -130 0 1 {name=l5 lab=c1}
 C {lab_pin.sym} -120 -100 0 0 {name=l6 lab=b}
@@ -35,27 +35,27 @@ C {lab_pin.sym} 280 -130 0 1 {name=l17 lab=c1}
 C {lab_pin.sym} 240 -100 0 0 {name=l18 lab=b}
 C {lab_pin.sym} 280 -70 0 1 {name=l19 lab=e}
 C {lab_pin.sym} 280 -100 0 1 {name=l20 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 500 -100 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=8 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {sg13g2_pr/npn13G2.sym} 500 -100 0 0 {name=Q13 model=npn13G2 spiceprefix=X Nx=8 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 520 -130 0 1 {name=l21 lab=c2}
 C {lab_pin.sym} 480 -100 0 0 {name=l22 lab=b}
 C {lab_pin.sym} 520 -70 0 1 {name=l23 lab=e2}
 C {lab_pin.sym} 520 -100 0 1 {name=l24 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 620 -100 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=8 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {sg13g2_pr/npn13G2.sym} 620 -100 0 0 {name=Q14 model=npn13G2 spiceprefix=X Nx=8 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 640 -130 0 1 {name=l25 lab=c2}
 C {lab_pin.sym} 600 -100 0 0 {name=l26 lab=b}
 C {lab_pin.sym} 640 -70 0 1 {name=l27 lab=e2}
 C {lab_pin.sym} 640 -100 0 1 {name=l28 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 740 -100 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=8 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {sg13g2_pr/npn13G2.sym} 740 -100 0 0 {name=Q15 model=npn13G2 spiceprefix=X Nx=8 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 760 -130 0 1 {name=l29 lab=c2}
 C {lab_pin.sym} 720 -100 0 0 {name=l30 lab=b}
 C {lab_pin.sym} 760 -70 0 1 {name=l31 lab=e2}
 C {lab_pin.sym} 760 -100 0 1 {name=l32 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 860 -100 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=8 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {sg13g2_pr/npn13G2.sym} 860 -100 0 0 {name=Q16 model=npn13G2 spiceprefix=X Nx=8 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 880 -130 0 1 {name=l33 lab=c2}
 C {lab_pin.sym} 840 -100 0 0 {name=l34 lab=b}
 C {lab_pin.sym} 880 -70 0 1 {name=l35 lab=e2}
 C {lab_pin.sym} 880 -100 0 1 {name=l36 lab=VSS}
-T {4 : 32 emitters, four instances a side: the kit draws 10% area sigma per instance, so each side averages to 5%} -100 -180 0 0 0.2 0.2 {}
+T {8 : 64 emitters, eight instances a side: the kit draws 10% area sigma per instance, so each side averages to 3.5%} -100 -180 0 0 0.2 0.2 {}
 T {selft=0: self-heating is nil at nA and stalls the operating point} -100 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1600 -60 0 0 {name=R3 w=0.5u l=4735u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 -90 0 1 {name=l149 lab=e2}
@@ -162,3 +162,101 @@ C {sg13g2_pr/cap_cmim.sym} 2400 -300 0 0 {name=C1 model=cap_cmim w=150u l=150u m
 C {lab_pin.sym} 2400 -330 0 1 {name=l225 lab=VDD}
 C {lab_pin.sym} 2400 -270 0 1 {name=l226 lab=g}
 T {34 pF from VDD: the shunt follows VDD above the slow path, 50 to 69 deg margin with the board capacitor} 2250 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} -100 60 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {lab_pin.sym} -80 30 0 1 {name=l1001 lab=c1}
+C {lab_pin.sym} -120 60 0 0 {name=l1002 lab=b}
+C {lab_pin.sym} -80 90 0 1 {name=l1003 lab=e}
+C {lab_pin.sym} -80 60 0 1 {name=l1004 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 20 60 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {lab_pin.sym} 40 30 0 1 {name=l1005 lab=c1}
+C {lab_pin.sym} 0 60 0 0 {name=l1006 lab=b}
+C {lab_pin.sym} 40 90 0 1 {name=l1007 lab=e}
+C {lab_pin.sym} 40 60 0 1 {name=l1008 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 140 60 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {lab_pin.sym} 160 30 0 1 {name=l1009 lab=c1}
+C {lab_pin.sym} 120 60 0 0 {name=l1010 lab=b}
+C {lab_pin.sym} 160 90 0 1 {name=l1011 lab=e}
+C {lab_pin.sym} 160 60 0 1 {name=l1012 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 260 60 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {lab_pin.sym} 280 30 0 1 {name=l1013 lab=c1}
+C {lab_pin.sym} 240 60 0 0 {name=l1014 lab=b}
+C {lab_pin.sym} 280 90 0 1 {name=l1015 lab=e}
+C {lab_pin.sym} 280 60 0 1 {name=l1016 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 500 60 0 0 {name=Q9 model=npn13G2 spiceprefix=X Nx=8 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {lab_pin.sym} 520 30 0 1 {name=l1017 lab=c2}
+C {lab_pin.sym} 480 60 0 0 {name=l1018 lab=b}
+C {lab_pin.sym} 520 90 0 1 {name=l1019 lab=e2}
+C {lab_pin.sym} 520 60 0 1 {name=l1020 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 620 60 0 0 {name=Q10 model=npn13G2 spiceprefix=X Nx=8 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {lab_pin.sym} 640 30 0 1 {name=l1021 lab=c2}
+C {lab_pin.sym} 600 60 0 0 {name=l1022 lab=b}
+C {lab_pin.sym} 640 90 0 1 {name=l1023 lab=e2}
+C {lab_pin.sym} 640 60 0 1 {name=l1024 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 740 60 0 0 {name=Q11 model=npn13G2 spiceprefix=X Nx=8 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {lab_pin.sym} 760 30 0 1 {name=l1025 lab=c2}
+C {lab_pin.sym} 720 60 0 0 {name=l1026 lab=b}
+C {lab_pin.sym} 760 90 0 1 {name=l1027 lab=e2}
+C {lab_pin.sym} 760 60 0 1 {name=l1028 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 860 60 0 0 {name=Q12 model=npn13G2 spiceprefix=X Nx=8 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {lab_pin.sym} 880 30 0 1 {name=l1029 lab=c2}
+C {lab_pin.sym} 840 60 0 0 {name=l1030 lab=b}
+C {lab_pin.sym} 880 90 0 1 {name=l1031 lab=e2}
+C {lab_pin.sym} 880 60 0 1 {name=l1032 lab=VSS}
+T {Q5 to Q12 double each side's instance count, which halves the area mismatch of the trip} -100 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -680 0 0 {name=M36 l=8u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 -710 0 1 {name=l1033 lab=VDD}
+C {lab_pin.sym} 2980 -680 0 0 {name=l1034 lab=z1}
+C {lab_pin.sym} 3020 -650 0 1 {name=l1035 lab=z1}
+C {lab_pin.sym} 3020 -680 0 1 {name=l1036 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -560 0 0 {name=M37 l=8u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 -590 0 1 {name=l1037 lab=z1}
+C {lab_pin.sym} 2980 -560 0 0 {name=l1038 lab=z2}
+C {lab_pin.sym} 3020 -530 0 1 {name=l1039 lab=z2}
+C {lab_pin.sym} 3020 -560 0 1 {name=l1040 lab=z1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -440 0 0 {name=M38 l=8u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 -470 0 1 {name=l1041 lab=z2}
+C {lab_pin.sym} 2980 -440 0 0 {name=l1042 lab=z3}
+C {lab_pin.sym} 3020 -410 0 1 {name=l1043 lab=z3}
+C {lab_pin.sym} 3020 -440 0 1 {name=l1044 lab=z2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -320 0 0 {name=M39 l=8u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 -350 0 1 {name=l1045 lab=z3}
+C {lab_pin.sym} 2980 -320 0 0 {name=l1046 lab=z4}
+C {lab_pin.sym} 3020 -290 0 1 {name=l1047 lab=z4}
+C {lab_pin.sym} 3020 -320 0 1 {name=l1048 lab=z3}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -200 0 0 {name=M40 l=8u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 -230 0 1 {name=l1049 lab=z4}
+C {lab_pin.sym} 2980 -200 0 0 {name=l1050 lab=z5}
+C {lab_pin.sym} 3020 -170 0 1 {name=l1051 lab=z5}
+C {lab_pin.sym} 3020 -200 0 1 {name=l1052 lab=z4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -80 0 0 {name=M41 l=8u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 -110 0 1 {name=l1053 lab=z5}
+C {lab_pin.sym} 2980 -80 0 0 {name=l1054 lab=k2}
+C {lab_pin.sym} 3020 -50 0 1 {name=l1055 lab=k2}
+C {lab_pin.sym} 3020 -80 0 1 {name=l1056 lab=z5}
+T {six long PMOS diodes, bulk on source: kb falls at 2.6 V (fast) to 3.5 V (slow), and the stack draws under 3 nA at 1.32 V} 3040 -780 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 3300 100 0 0 {name=R5 w=0.5u l=2720u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3300 70 0 1 {name=l1057 lab=k2}
+C {lab_pin.sym} 3300 130 0 1 {name=l1058 lab=VSS}
+T {R5 8M: k2 stays near VSS up to 1.32 V at 70 C} 3340 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 -320 0 0 {name=M42 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3320 -350 0 1 {name=l1059 lab=kb}
+C {lab_pin.sym} 3280 -320 0 0 {name=l1060 lab=k2}
+C {lab_pin.sym} 3320 -290 0 1 {name=l1061 lab=ks}
+C {lab_pin.sym} 3320 -320 0 1 {name=l1062 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 -200 0 0 {name=M44 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3320 -230 0 1 {name=l1063 lab=ks}
+C {lab_pin.sym} 3280 -200 0 0 {name=l1064 lab=k2}
+C {lab_pin.sym} 3320 -170 0 1 {name=l1065 lab=VSS}
+C {lab_pin.sym} 3320 -200 0 1 {name=l1066 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -560 0 0 {name=M29 l=100u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3320 -590 0 1 {name=l1067 lab=VDD}
+C {lab_pin.sym} 3280 -560 0 0 {name=l1068 lab=VSS}
+C {lab_pin.sym} 3320 -530 0 1 {name=l1069 lab=kb}
+C {lab_pin.sym} 3320 -560 0 1 {name=l1070 lab=VDD}
+T {M29 pulls kb to VDD with no bias present; the stacked M42 and M44 keep its leakage low at 70 C} 3340 -640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -560 0 0 {name=M30 l=10u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3620 -590 0 1 {name=l1071 lab=VDD}
+C {lab_pin.sym} 3580 -560 0 0 {name=l1072 lab=kb}
+C {lab_pin.sym} 3620 -530 0 1 {name=l1073 lab=g}
+C {lab_pin.sym} 3620 -560 0 1 {name=l1074 lab=VDD}
+T {M30 drives g up when kb falls, so the gate stays up where the mirrors starve it (from 2.9 V at fast)} 3640 -640 0 0 0.2 0.2 {}

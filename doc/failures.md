@@ -65,5 +65,53 @@ With 10 pF of compensation the margin with 100 nF was 33 degrees. 34 pF from VDD
 ## HBT self-heating broke the operating point at 70 C
 The HBT self-heating network gave NaN temperatures at ff and 70 C with nA currents. The HBTs run with self-heating off, which is negligible at their currents.
 
-## The shunt has a second operating point above 4 V
-Above about 3 V across them the shunt's mirrors turn the shunt off, and one rect run settled at 4.3 V. The rect and shunt_loop benches seed or clamp their model nodes to stay out of it. The hazard is still in the design and is listed as open.
+## The shunt had a second operating point above 3 V
+Above about 3 V the shunt collapsed (between 2.9 and 3.4 V over the corners), and one rect run settled at 4.3 V. The cause was drain leakage in the mirror that copies I2: M8's gate sits near VDD while n1 stays near 0.2 V, so at 3.4 V the current into n1 was five times I2, three copies of it outweighed I1, and the gate was pulled down. An overvoltage clamp now pulls the shunt gate up once VSTORE passes 2.6 V (fast) to 3.5 V (slow). Six long PMOS diodes and an 8 Mohm rhigh form its sense, and the stack draws under 3 nA at 1.32 V. The shunt now sinks at least 192 uA from 1.32 to 5 V at every corner, in both sweep directions, and a start from 5 V at 0 dBm comes back to 1.27 to 1.29 V. The probe vlimit in the rect and harvest benches keeps a diode from 1.2 V, because the whole deck's operating point at slow still lands on a starved state without it.
+
+## The detectors ran at 4.2 times the replica current
+The replica was a diode-connected NMOS at about 0.16 V drain to source, while the detectors sit at about 0.88 V under their PMOS loads. With an Early voltage of 2 to 3 V the detectors drew 212 nA each at typical against 150 nA planned. A follower that lifted the replica's drain reached only 0.32 V and did not track the supply. The replica is now a whole detector finger with a third of a load above it, so its drain sits at the detectors' output level at every supply, and a PMOS copy of its current is returned against the reference at IBIAS through an NMOS mirror. The loop has about 96 degrees of phase margin, and the detectors carry 150 nA at typical (3.0 to 3.1 times the replica at every corner).
+
+## The start-up branch slept through a slow supply ramp
+On a 10 ms ramp the sense node of the start-up branch followed VDD, because the only pull-down was the leakage of a gate-grounded NMOS, so the injector never conducted and the core started from leakage alone. The sense node now has a 100 Mohm rhigh pull-down and a 1:1 copy of the core current as its pull-up, so it stays low, and the injector armed, until the core reaches about a quarter of its current. The resistor's own capacitance holds sense low for longer on the 10 us ramp, which moved that settling time from 10 to 14 us to 18 to 27 us.
+
+## The branch match was tuned on the schematic's input capacitance
+With the drawn core in place, WAKE no longer rose at the fast corner, and the set time at typical grew from 1.8 to 2.7 us. The L-match had been tuned on the schematic, whose devices carry the kit's own estimate of their wiring, and the extracted detector input resonated at a lower inductance. At fast the gate swing fell to 2.96 times the source voltage, and the detector output difference at -30 dBm (11.6 mV) stayed under the rising trip (12.8 mV). The match was retuned on the extracted core for the largest swing at the worst corner, 21 nH in place of 23.8 nH, which gives 3.7 to 3.9 times at every corner.
+
+## Every finger of the drawn core was a device of its own
+Magic extracts each finger as a separate MOS, so the subtractor went from 8 devices to 73 and the whole-macro RF benches took about half as long again. The extracted netlists are now merged finger by finger (layout/merge_fingers.tcl) before the whole-macro benches take them. At typical the merged and the unmerged netlists gave the same set and clear times within 0.03 us.
+
+## One hysteresis sample in 50 left its window
+With a = 17/15 the hysteresis sat at 7.2 mV at typical, above the centre of the 4.4 to 8.7 mV window that a 50-sample run must hold, and one draw put a sample at 8.80 mV. The ratio is now 19/17, which centres it at 6.4 mV. Over 50 samples on the drawn core it spans 4.67 to 7.60 mV, with a sigma of 0.59 mV.
+
+## Trip samples stopped on a time step
+With the drawn subtractor, one or two of 50 trip samples stopped with 'timestep too small', first at the RF port and, once the ports were tied to VSS, at the reference's gate line as the latch switched. A shorter maximum step and more iterations a point only moved the failure to another sample. The trip bench now integrates with the trapezoidal rule, and every sample finishes.
+
+## A clamp pull-up biased from the reference locked the shunt on
+The first overvoltage clamp took its pull-up bias from the reference, which carries nothing before the reference runs, so the shunt gate rose during a cold start and a charge stalled at 0.45 to 0.52 V. The pull-up M29 now has its gate on VSS, and the stacked M42 and M44 keep its leakage low at 70 C.
+
+## The shunt's trip spread with four HBT instances a side
+With four instances on each side of the reference, the HBT area mismatch alone gave a trip sigma of 14.3 mV. With eight instances a side the whole trip sigma is 14.8 mV (on) and 15.1 mV (full), and every one of 50 samples lies inside 1.22 to 1.32 V. The rest of the spread is split among the n1 diode (7.2 mV), the three output copies (4.7 mV) and the PMOS mirrors (2.5 to 3.2 mV each). Tripling the n1 mirror gained only 0.3 mV and moved the fast turn-on down to 1.215 V, so it was dropped.
+
+## The shunt has no large-signal path
+The shunt gate is slewed by about 15 nA on the 34 pF that sets the loop's phase margin, so a charge from 0 V at 0 dBm peaks at 1.555 V at fast and the step from 0 back to -10 dBm pulls VSTORE to 1.035 V. At typical and slow the coupling of that capacitor from VDD raises the gate during a fast charge faster than the amplifier can pull it down, so the charges at -6 and 0 dBm stall at 1.01 to 1.18 V. Three attempts were made and none is in the design:
+- Comparators with skewed ratios on the Brokaw core, driving a source and a sink on the gate, peaked at 1.36 to 1.40 V, because the 51 mm rhigh divider lags VSTORE by about 60 mV (a pole near 1.8 kHz).
+- The same with the divider and the core resistors four times shorter and a limit on the source path peaked at 1.313 to 1.357 V with floors of 1.076 to 1.116 V, 47 to 65 degrees of phase margin and about 60 nA more idle current.
+- That design ran between 0.8 and 1.96 V with only the on-chip 11 pF on the storage node, as in the rect bench, because the comparator nodes swing on nA and lag by 50 to 90 us. It was reverted.
+
+## DC sweeps and operating points jumped branches
+Upward DC sweeps of 1 mV and whole-deck operating points landed on states with the comparator starved. The shunt_dc bench sweeps downwards first and then up, each from a solved point, and the loop and harvest benches use rshunt and a nodeset.
+
+## The loop margin was read from an unwrapped phase
+A crossing read as +220 degrees, really -140, made the shunt_loop bench pick the wrong power level as the worse one. The phase is now wrapped into -360 to 0 degrees.
+
+## Odd finger counts could not be common-centroid
+The subtractor's loads had five fingers each, and two devices of an odd finger count cannot share a centroid. They now have four fingers of the same total W and L.
+
+## Small Metal1 pads and notches in the drawn pair
+At L of 0.5 um a poly contact pad from the kit's generator has 0.074 um2 of Metal1, under the 0.09 um2 minimum wherever no via lands on it, and the straps that tie dummy gates left 0.08 um notches. Every pad of the pair is drawn 0.21 um tall and the straps at the pad's full height.
+
+## Unbalanced crossings in the subtractor
+Full-width tracks let INB cross the OUTA bus while INA crossed neither output. Each side's tracks now stop inside the far ring, and both output buses run up past the gate tracks. A 0.44 fF imbalance remains (INB to OUTA 1.08 fF against INA to OUTB 0.64 fF), small beside the 25 fF of each output node.
+
+## LVS of the detector pair
+The OUTB riser ended 0.15 um below its track over the loads, so that track's via landed on nothing and OUTB split in two. Each riser now runs to the higher of its capacitor tab and its topmost track. Magic also writes rhigh without the nSD and EXTBlock layers, so LVS found no resistor, and the script now adds both layers over each resistor, grown by 0.18 um, to the GDS it writes.
