@@ -27,8 +27,9 @@ xmatcha qa rfa 0 match_branch
 xmatchb qb rfb 0 match_branch
 cwake wake 0 50f
 
-* vlimit's nodes carry nA, and its HBTs stalled the time step at 2 us. The step is held to
-* 1 us, and every node gets 1 Tohm (1 pA per volt) to ground.
+* vlimit's nodes carry nA, so every node gets 1 Tohm (1 pA per volt) to ground. The maximum
+* step is 5 us. A run of an earlier vlimit stalled at a 2 us step, and this one gives the same
+* figures at 5 us as at 1 us at every corner in a fifth of the time.
 .option rshunt=1e12
 
 .param plow=-10 phigh=-10 tup=1 tdown=1 vinit=0
@@ -41,7 +42,7 @@ alterparam tup = 12m
 alterparam tdown = 14m
 alterparam phigh = 0
 reset
-tran 1u 16m 0 1u uic
+tran 5u 16m 0 5u uic
 let reach = -1
 meas tran reach when v(vstore)=1.2 cross=1
 let low = -1
@@ -61,7 +62,7 @@ alterparam phigh = -6
 alterparam tup = 1
 alterparam tdown = 1
 reset
-tran 1u 5m 0 1u uic
+tran 5u 5m 0 5u uic
 let reach = -1
 meas tran reach when v(vstore)=1.2 cross=1
 let low = -1
@@ -79,7 +80,7 @@ destroy all
 alterparam plow = 0
 alterparam phigh = 0
 reset
-tran 1u 2.5m 0 1u uic
+tran 5u 2.5m 0 5u uic
 let reach = -1
 meas tran reach when v(vstore)=1.2 cross=1
 let low = -1
@@ -98,7 +99,7 @@ destroy all
 * zero stops on the HBTs at the first time point. This case stays out of peak_v and floor_v.
 alterparam vinit = 5
 reset
-tran 1u 8m 0 1u
+tran 5u 8m 0 5u
 let high = -1
 meas tran high max v(vstore) from=7m to=8m
 let low = -1

@@ -19,7 +19,7 @@ Review of the plan
      - At -10 dBm the rectifier's surplus of about 4 uA charges the storage node past 1.32 V in a few ms, and a passive limiter settles at 1.42 to 1.66 V, above the 1.5 V rating of the LV devices.
      - serious
      - vlimit, a shunt regulator with a Brokaw reference on npn13G2 and a Kelvin sense input, which conducts from about 1.25 V and sinks the 0 dBm surplus by 1.29 V at every corner.
-     - harvest bench rows ``harvest_vstore`` and ``harvest_device_voltage`` at -10 dBm in CI and at 0 dBm by ``make harvest-0dbm``, row 5 (``rectifier_vout``) with vlimit in place, ``shunt_loop_phase_margin``, and the startup bench, which ramps the supply with vlimit connected. Open: the largest device voltage is 1.74 V at -10 dBm, and the 0 dBm runs are not recorded.
+     - harvest bench rows ``harvest_vstore`` and ``harvest_device_voltage`` at -10 dBm in CI and at 0 dBm by ``make harvest-0dbm``, row 5 (``rectifier_vout``) with vlimit in place, ``shunt_loop_phase_margin``, and the startup bench, which ramps the supply with vlimit connected. At -10 dBm the storage node settles at 1.261 to 1.282 V and the largest rated device voltage is 1.262 to 1.282 V over the corners. The storage rows of row 9 are open.
    * - 2
      - Detector loads in moderate inversion nearly double the detector NMOS offset term, taking the total to about 3 mV.
      - serious
@@ -44,12 +44,12 @@ Review of the plan
      - A bench that prints a large number for a failed measurement passes every row that has only a lower bound, such as row 5.
      - moderate
      - A failed measurement prints no value. The measurement script exits with an error on a missing, garbled or truncated waveform.
-     - ``tests/measure.test`` (truncated, garbled and missing waveforms), and the planted fault ``rect_cut_short``, which ends the rect run before its averaging windows and must fail row 5.
+     - ``tests/measure.test`` (truncated, garbled and missing waveforms). The planted fault ``rect_cut_short`` ends the rect run before its averaging windows. ``signoff run`` reports that copy as a measure whose window ends outside the run, an error rather than a failing value, so it is no catch, and it stands on the pending list as a miss.
    * - 7
      - The comparator latch is symmetric at its operating point, so the solver may start WAKE high and a sound design fails row 1.
      - moderate
      - A lead-in with the identifier on B that must end with WAKE low before the scored windows. The comparator's trips are now centred at +8 mV, so the latch also has one state at zero signal.
-     - The wake bench started with WAKE forced high and forced low by ``.nodeset`` (benches ``wake_start_high`` and ``wake_start_low``, ``make wake-starts``). Planned: each is an RF run of 20 to 40 minutes, kept out of CI, and its result is not recorded yet.
+     - The wake bench started with WAKE forced high and forced low by ``.nodeset`` (``make wake-starts``, outside CI). On the drawn core at typical both starts gave a set time of 2.195 us and a clear time of 1.671 us, the same as the unforced run.
    * - 8
      - The reference current with the kit's slope factor is about 40 nA from 1.4 Mohm, and rhigh's temperature coefficient widens its corner spread to 0.68 to 1.68 times typical.
      - minor
@@ -145,9 +145,9 @@ Cases from the second reading of the plan
      - No row limits the storage voltage, so a shunt that regulates too high passes sign-off.
      - serious
      - Project rows on the settled storage voltage and the largest device voltage, and on the shunt's turn-on and full-current voltages with mismatch.
-     - ``harvest_vstore`` and ``harvest_device_voltage`` at -10 dBm at every corner (0 dBm by ``make harvest-0dbm``); ``shunt_on``, ``shunt_full`` and their 50-sample rows. Open: two of 50 samples miss each mismatch row.
+     - ``harvest_vstore`` and ``harvest_device_voltage`` at -10 dBm at every corner (0 dBm by ``make harvest-0dbm``); ``shunt_on``, ``shunt_full`` and their 50-sample rows, which every sample now meets; the storage rows of row 9.
    * - C
      - The shunt loop is off at the typical and slow supplies, so a bench must choose its bias, and at 0 dBm the shunt's gm is 30 times that at -10 dBm, where the margin falls to about 21 degrees.
      - moderate
      - The shunt_loop bench biases vlimit at its regulated voltage with the rectifier's current and output resistance at -10 and 0 dBm, whatever the corner's supply, and prints the lower margin.
-     - ``shunt_loop_phase_margin`` at every corner, one corner at a time (``make standins``), because ``signoff run`` refuses a bench with no corner supply on a row that gives no reason.
+     - ``shunt_loop_phase_margin`` at every corner in CI, now that the locked row gives its reason (row 10).
