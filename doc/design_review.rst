@@ -19,7 +19,7 @@ Review of the plan
      - At -10 dBm the rectifier's surplus of about 4 uA charges the storage node past 1.32 V in a few ms, and a passive limiter settles at 1.42 to 1.66 V, above the 1.5 V rating of the LV devices.
      - serious
      - vlimit, a shunt regulator with a Brokaw reference on npn13G2 and a Kelvin sense input, which conducts from about 1.25 V and sinks the 0 dBm surplus by 1.29 V at every corner.
-     - harvest bench rows ``harvest_vstore`` and ``harvest_device_voltage`` at -10 dBm in CI and at 0 dBm by ``make harvest-0dbm``, row 5 (``rectifier_vout``) with vlimit in place, ``shunt_loop_phase_margin``, and the startup bench, which ramps the supply with vlimit connected. At -10 dBm the storage node settles at 1.261 to 1.282 V and the largest rated device voltage is 1.262 to 1.282 V over the corners. The storage rows of row 9 are open.
+     - harvest bench rows ``harvest_vstore`` and ``harvest_device_voltage`` at -10 dBm in CI and at 0 dBm by ``make harvest-0dbm``, row 5 (``rectifier_vout``) with vlimit in place, ``shunt_loop_phase_margin``, and the startup bench, which ramps the supply with vlimit connected. At -10 dBm the storage node settles at 1.261 to 1.281 V and the largest rated device voltage is 1.262 to 1.281 V over the corners. The storage rows of row 9 are open.
    * - 2
      - Detector loads in moderate inversion nearly double the detector NMOS offset term, taking the total to about 3 mV.
      - serious
@@ -44,7 +44,7 @@ Review of the plan
      - A bench that prints a large number for a failed measurement passes every row that has only a lower bound, such as row 5.
      - moderate
      - A failed measurement prints no value. The measurement script exits with an error on a missing, garbled or truncated waveform.
-     - ``tests/measure.test`` (truncated, garbled and missing waveforms). The planted fault ``rect_cut_short`` ends the rect run before its averaging windows. ``signoff run`` reports that copy as a measure whose window ends outside the run, an error rather than a failing value, so it is no catch, and it stands on the pending list as a miss.
+     - ``tests/measure.test`` (truncated, garbled and missing waveforms). The planted fault ``rect_cut_short`` ends the rect run before its averaging windows. On that copy ``signoff run`` finds a measure exactly 0, as ngspice gives for a window outside the run, and counts it as an error rather than a failing value, so the fault is no catch and stands on the pending list as a miss.
    * - 7
      - The comparator latch is symmetric at its operating point, so the solver may start WAKE high and a sound design fails row 1.
      - moderate
@@ -77,7 +77,7 @@ Review of the first whole circuit and of the changed plan
      - ``signoff run`` refused the rect and shunt_loop benches, which apply no corner supply, because the locked rows gave no reason, so row 5 and the shunt's phase margin were never judged in CI.
      - serious
      - The locked rows now give their reason, and the project's stand-in rows and the ``standins`` target are gone.
-     - CI judges ``rectifier_vout`` and ``shunt_loop_phase_margin`` at every corner, and the planted ``rect_cut_short`` must fail row 5.
+     - CI judges ``rectifier_vout`` and ``shunt_loop_phase_margin`` at every corner. The planted ``rect_cut_short`` is now run, and is a listed miss (row 6).
    * - 11
      - The shunt's trip spread over 50 samples with a sigma of 18 mV, and two samples missed each side of its 1.22 to 1.32 V window.
      - moderate
@@ -87,11 +87,11 @@ Review of the first whole circuit and of the changed plan
      - The stress figure took the stage-4 diode's gate and drain against its bulk on VSS (1.71 to 1.80 V), which is not what the 1.5 V rating covers.
      - moderate
      - The row takes the two nodes of each rectifier diode and every pair of the shunt's devices, with VSTORE bounding those of vlimit. The voltages against the VSS bulk are printed apart as ``bulk_v`` and bind nothing.
-     - ``harvest_device_voltage`` at -10 dBm at every corner in CI, and at 0 dBm by ``make harvest-0dbm``.
+     - ``harvest_device_voltage`` at -10 dBm at every corner in CI (1.262 to 1.281 V), and at 0 dBm by ``make harvest-0dbm`` (1.269 to 1.294 V). The bulk voltages reach 1.71 to 1.81 V at -10 dBm and 1.91 to 1.99 V at 0 dBm, and bind nothing.
    * - 13
      - On a slow supply ramp the start-up sense node followed VDD, so the injector never conducted and the core started from leakage alone.
      - minor
-     - The sense node has a 100 Mohm rhigh pull-down against a 1:1 copy of the core current, so the injector stays armed until the core reaches about a quarter of its current. On a 10 ms ramp the core still reaches that quarter at about 0.4 V of supply at typical, where the injector can pass only about 0.1 nA, and the bench prints that peak as ``inject_na``.
+     - The sense node has a 100 Mohm rhigh pull-down against a 1:1 copy of the core current, so the injector stays armed until the core reaches about a quarter of its current. On a 10 ms ramp the core still reaches that quarter at about 0.45 V of supply at typical, where the injector can pass only about 0.1 nA, and the bench prints that peak as ``inject_na``.
      - ``iref_startup_slow_ramp`` (10 ms ramp, settling counted from the end of the ramp) at every corner. The planted ``startup_open`` still fails ``iref_startup`` at slow (154 us).
    * - 14
      - The replica sat at 0.16 V drain to source against 0.88 V for the detectors, so the detectors drew 212 nA each at typical, 4.2 times the replica.

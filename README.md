@@ -1,6 +1,6 @@
 # WURX: battery-free 2.45 GHz wake-up receiver for IHP SG13G2
 
-WURX is an analog macro for a 2.45 GHz IoT radio SoC. It decides whether a multicarrier identifier arrives on branch A rather than branch B, and asserts WAKE while it does. It needs no battery: an on-chip Dickson rectifier fills a storage node from a harvester port, and that node supplies the active part. Each branch has a subthreshold NMOS square-law detector, a PMOS-input subtractor takes their difference, and a current-mode Schmitt trigger turns the difference into WAKE. A beta-multiplier reference on rhigh biases the active part, and a shunt regulator keeps the storage node inside the supply range while the harvester has power to spare. Every device is a device of the kit, and the board parts (L-matches, banks, divider, storage capacitor) are bench models.
+WURX is an analog macro for a 2.45 GHz IoT radio SoC. It decides whether a multicarrier identifier arrives on branch A rather than branch B, and asserts WAKE while it does. It needs no battery: an on-chip Dickson rectifier fills a storage node from a harvester port, and that node supplies the active part. Each branch has a subthreshold NMOS square-law detector, a PMOS-input subtractor takes their difference, and a current-mode Schmitt trigger turns the difference into WAKE. A beta-multiplier reference on rhigh biases the active part, and a shunt regulator holds the settled storage node inside the supply range while the harvester has power to spare. Every device is a device of the kit, and the board parts (L-matches, banks, divider, storage capacitor) are bench models.
 
 WAKE is low with no identifier and with equal tones on both branches. It rises when the identifier is on A and falls when it moves to B.
 
@@ -54,9 +54,12 @@ Rows 1 and 2 and every other bench that holds the detector pair or the subtracto
 | shunt full-current voltage | 1.32 V or less | 1.266 V | 1.279 V | 1.290 V | schematic | R1 |
 | shunt turn-on and full current, 50 samples | 1.22 to 1.32 V | 1.222 to 1.305 V | | | schematic | R1 |
 | shunt's least current, 1.32 to 5 V and back | 105 uA or more | 216 uA | 201 uA | 192 uA | schematic | R1 |
-| storage voltage harvesting at -10 dBm | 1.32 V or less | 1.261 V | 1.272 V | 1.282 V | extracted core | R1 |
-| largest rated device voltage at -10 dBm | 1.5 V or less | 1.262 V | 1.278 V | 1.282 V | extracted core | R1 |
-| terminals against the VSS bulk at -10 dBm | binds nothing | 1.743 V | 1.810 V | 1.709 V | extracted core | R1 |
+| storage voltage harvesting at -10 dBm | 1.32 V or less | 1.261 V | 1.274 V | 1.281 V | extracted core | R1 |
+| largest rated device voltage at -10 dBm | 1.5 V or less | 1.262 V | 1.278 V | 1.281 V | extracted core | R1 |
+| terminals against the VSS bulk at -10 dBm | binds nothing | 1.743 V | 1.810 V | 1.708 V | extracted core | R1 |
+| storage voltage harvesting at 0 dBm | 1.32 V or less | 1.268 V | 1.278 V | 1.294 V | extracted core | R8 |
+| largest rated device voltage at 0 dBm | 1.5 V or less | 1.269 V | 1.284 V | 1.294 V | extracted core | R8 |
+| terminals against the VSS bulk at 0 dBm | binds nothing | 1.928 V | 1.991 V | 1.910 V | extracted core | R8 |
 | storage peak, charges and power steps | 1.32 V or less | no value, open | no value, open | 1.555 V, open | extracted core | R1 |
 | storage floor after first reaching 1.2 V | 1.08 V or more | no value, open | no value, open | 1.035 V, open | extracted core | R1 |
 | storage peak and floor, 50 samples at fast | as above | 1.528 to 1.589 V and 1.008 to 1.075 V, open | | | extracted core | R1 |
@@ -66,14 +69,14 @@ Rows 1 and 2 and every other bench that holds the detector pair or the subtracto
 | stretch: rectifier efficiency at -10 dBm | 20% or more | 19.0% | 15.9% | 23.2% | schematic | R1 |
 | input-referred noise (an estimate from .noise) | binds nothing | -54.7 dBm | | | schematic | R7 |
 
-- R1: `bash .ci/run` (`make test`) in a clean clone of commit @@FINAL@@ with an empty HOME, 2026-12-23. @@R1END@@
+- R1: `bash .ci/run` (`make test`) in a clean clone of commit 483da6b with an empty HOME, 2026-12-23. It ended SIGNOFF OPEN with exit 0, with every failing item on the pending list. Both drawn cells ended SIGNOFF PASS. Every figure but the harvest bench's is the same to the last digit as in an earlier clean-clone run on commit 99a651a, before the harvest run was shortened to 2 us.
 - R2: `make offset-300` on the sources of commit f8f0cf9, 2026-12-23. The offset's mean is 8.29 mV, the intended centre of the trips.
 - R3: `make bias` on the sources of commit 99a651a.
 - R4: `make crossings` on commit f8f0cf9.
 - R5: `make wake-starts` on commit f8f0cf9.
 - R6: `make common-corners` on the sources of commit f8f0cf9.
 - R7: `make noise` on commit 9211bf0, before the drawn core, the replica change and the retuned match, so it is listed as open. The detector output difference was 3.5 mV at -40 dBm on one branch, and the output noise from 10 Hz to 100 MHz 118 uV rms; the estimate is the branch power whose square-law output equals that noise.
-- R8: `make harvest-0dbm` on @@R8@@.
+- R8: `make harvest-0dbm` on the sources of commit 483da6b. The bulk voltages bind nothing, because a junction to the VSS bulk is not what the 1.5 V rating covers.
 
 At typical the detectors carry 150 nA each (103 nA at slow, 265 nA at fast), and gm/Id is 28.5 for the detector, 27.8 for its load, 30.9 for the subtractor pair, 28.4 for the subtractor load, 28.8 for the comparator input and 31.3 per volt for the comparator ratio device (`make bias`, on the schematic, R3).
 
@@ -95,9 +98,35 @@ Each block's shortest bench was run once outside CI at the crossings of the oper
 
 The shunt's trip sits too high at ff with wcs passives, because both the wcs rhigh and the wcs HBTs lift it by more than 20 mV. The rect and shunt_loop benches lose their operating point there. All three are listed as open.
 
+### Planted faults
+
+Each fault is a patch in tests/faults/ that signoff applies to a copy of the project.
+
+| fault | slip | what must fail | result in R1 |
+|---|---|---|---|
+| startup_open | the start-up injector's drain left off vcn in iref | row 6 | caught: the slow corner settles in 154 us |
+| pair_gate_side | one gate of each A unit of the subtractor pair taken from the INB track | LVS of the drawn subtractor | caught: LVS fails |
+| rect_cut_short | the rect run ended before its averaging windows | row 5 | a miss, on the pending list: signoff counts the cut-short run as an error, not as a failing value |
+
 ### CI cost
 
-@@CI@@
+R1 took 33.5 minutes on eight cores and 210.6 CPU minutes (the user time of `time bash .ci/run`), against an aim of 30 minutes and 200 CPU minutes, so it stands on the pending list. The three harvest runs of R8 shared the machine for its first 11 minutes. Half its CPU time, about 105 minutes, is what a two-core machine should need, inside the two hours that CI has. Each bench's time below is the sum over its ngspice runs, from the start to the end of each run, with eight runs at a time on eight cores, so it is a little longer than CPU time.
+
+| bench | runs | minutes |
+|---|---|---|
+| wake | 3 | 66.6 |
+| wake35 (stretch rows only) | 3 | 56.7 |
+| harvest | 3 | 27.2 |
+| rect | 3 | 24.7 |
+| storage | 103 | 12.8 |
+| rect, cut-short fault | 3 | 11.8 |
+| trip | 53 | 11.4 |
+| rect_eff | 3 | 10.8 |
+| common | 1 | 4.7 |
+| shunt_dc, startup, startup fault, shunt_loop, idle, iref_loop | 113 | 2.5 |
+| DRC, LVS and extraction of both drawn cells | | under 1 |
+
+The storage bench takes 5 us steps and the harvest bench 2 us of RF, which took about 43 and 16 minutes off the first clean-clone run (268 CPU minutes, commit 99a651a).
 
 ## Where the design stands
 
@@ -105,7 +134,7 @@ The shunt's trip sits too high at ff with wcs passives, because both the wcs rhi
 - WAKE meets row 1 at every corner on the extracted core, with at least 1.1 us in hand at slow. The branch L-match was retuned on the extracted core, whose detector input resonates at a lower inductance than the schematic's.
 - The replica now runs at the detectors' drain voltage, so the detectors carry the 150 nA that their ratio sets. The comparator's ratio is 19/17, which centres the hysteresis at 6.4 mV, and every one of 300 samples lies inside 4.4 to 8.7 mV.
 - The shunt has no operating point with itself off any more: a clamp holds its gate up from 2.6 to 3.5 V, and it sinks at least 192 uA from 1.32 to 5 V. Its trip holds 1.22 to 1.32 V at every corner and in every one of 50 samples, but not at ff with wcs passives (1.338 V).
-- The shunt still has no large-signal path, so the storage rows are open. A charge from 0 V at 0 dBm peaks at 1.555 V at fast, a step from 0 back to -10 dBm pulls VSTORE to 1.035 V, and at typical and slow a fast charge stalls at 1.01 to 1.18 V, inside the supply range but under the 1.2 V that the rows count from. Three attempts at a source and sink path are recorded with the design failures.
+- The shunt still has no large-signal path, so the storage rows are open. A charge from 0 V at 0 dBm peaks at 1.555 V at fast, a step from 0 back to -10 dBm pulls VSTORE to 1.035 V, and at typical and slow the charges at -6 and 0 dBm stall at 1.165 to 1.183 V and 1.010 to 1.138 V, under the 1.2 V that the rows count from and at slow under the 1.08 V edge of the supply range. Three attempts at a source and sink path are recorded with the design failures.
 - The estimated wire loads of spice/wurx_active.spice stand for the routes between the blocks, which no drawn cell covers yet, so they stay.
 
 ## Use
