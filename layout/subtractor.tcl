@@ -48,6 +48,16 @@ proc ring {tap x0 y0 x1 y1} {
     }
 }
 
+# Ring around a row of gate width w centred on y, reaching x from the centre line; an n-type
+# ring sits in an n-well that overlaps it by 0.45 um
+proc enclose {tap x y w} {
+    set half [expr {$w / 2.0 + 0.97}]
+    ring $tap -$x [expr {$y - $half}] $x [expr {$y + $half}]
+    if {$tap eq "nsd"} {
+        rect nwell [expr {-$x - 0.45}] [expr {$y - $half - 0.45}] [expr {$x + 0.45}] [expr {$y + $half + 0.45}]
+    }
+}
+
 # Kit device with its origin (the centre of the gates) at x y
 proc device {type name x y w l nf} {
     box values 0 0 0 0
@@ -112,9 +122,7 @@ set l 2.0
 set nf 7
 device sg13_lv_pmos tailrow 0 $tail_y $w $l $nf
 set ring_x [expr {[contact_x 0 $l $nf $nf] + 0.6}]
-set ring_y [expr {$w / 2.0 + 0.97}]
-ring nsd -$ring_x [expr {$tail_y - $ring_y}] $ring_x [expr {$tail_y + $ring_y}]
-rect nwell [expr {-$ring_x - 0.45}] [expr {$tail_y - $ring_y - 0.45}] [expr {$ring_x + 0.45}] [expr {$tail_y + $ring_y + 0.45}]
+enclose nsd $ring_x $tail_y $w
 
 set vdd_y [expr {$tail_y + 1.2}]
 set tailnet_y $tail_y
@@ -156,9 +164,7 @@ set l 0.5
 set nf 42
 device sg13_lv_pmos pair 0 $pair_y $w $l $nf
 set ring_x [expr {[contact_x 0 $l $nf $nf] + 0.6}]
-set ring_y [expr {$w / 2.0 + 0.97}]
-ring nsd -$ring_x [expr {$pair_y - $ring_y}] $ring_x [expr {$pair_y + $ring_y}]
-rect nwell [expr {-$ring_x - 0.45}] [expr {$pair_y - $ring_y - 0.45}] [expr {$ring_x + 0.45}] [expr {$pair_y + $ring_y + 0.45}]
+enclose nsd $ring_x $pair_y $w
 
 set outa_y [expr {$pair_y + 2.5}]
 set tailnet_y $pair_y
@@ -225,8 +231,7 @@ for {set island 0} {$island < 6} {incr island} {
     device sg13_lv_nmos top$island $x $top_y $w $l 2
 }
 set ring_x [expr {2.5 * $pitch + 1.53 + 0.6}]
-set ring_y [expr {$w / 2.0 + 0.97}]
-ring psd -$ring_x [expr {$top_y - $ring_y}] $ring_x [expr {$top_y + $ring_y}]
+enclose psd $ring_x $top_y $w
 
 set out_a_y [expr {$top_y + 1.3}]
 set cascode_a_y [expr {$top_y + 0.65}]
@@ -295,8 +300,7 @@ set nf 6
 foreach {name y order} [list bottom1 $bottom1_y {A B} bottom2 $bottom2_y {B A}] {
     device sg13_lv_nmos $name 0 $y $w $l $nf
     set ring_x [expr {[contact_x 0 $l $nf $nf] + 0.6}]
-    set ring_y [expr {$w / 2.0 + 0.97}]
-    ring psd -$ring_x [expr {$y - $ring_y}] $ring_x [expr {$y + $ring_y}]
+    enclose psd $ring_x $y $w
 
     set cascode_a_y [expr {$y + 0.7}]
     set vss_y $y
