@@ -34,7 +34,7 @@ build/layout/%.gds: layout/%.tcl
 	@test -s $@ || { cat build/layout/$*.log; echo "no layout $@"; exit 1; }
 
 # Extracted netlists with the fingers of each device merged, which the whole-macro benches take
-build/merged/%.spice: build/layout/%.gds layout/merge_fingers.tcl
+build/merged/%.spice: build/layout/%.gds build/netlist/%.spice layout/merge_fingers.tcl
 	@mkdir -p build/merged
 	signoff extract signoff/$*.toml $* >build/merged/$*.log 2>&1 || { cat build/merged/$*.log; exit 1; }
 	tclsh layout/merge_fingers.tcl build/extracted/$*.spice >$@
@@ -73,7 +73,7 @@ wake-starts: netlists layouts
 common-corners: netlists layouts
 	signoff sim signoff/wurx.toml common --corner slow,fast --out build/signoff/common_corners
 
-harvest-0dbm: netlists
+harvest-0dbm: netlists layouts
 	signoff sim signoff/wurx.toml harvest --corner typ,slow,fast --at prf=0 -j 3 --out build/signoff/harvest_0dbm
 
 # The offset over 300 samples, for a sigma with a 4% standard error
@@ -89,5 +89,5 @@ bias: netlists
 	signoff sim signoff/wurx.toml bias --corner typ,slow,fast --schematic --out build/signoff/bias
 
 # The input-referred noise estimate, which no binding row asks signoff run for
-noise: netlists
+noise: netlists layouts
 	signoff sim signoff/wurx.toml noise --corner typ --out build/signoff/noise
