@@ -56,9 +56,9 @@ end
 reset
 
 save vstore rfh xrect.x1 xrect.x2 xrect.x3 xrect.x4 xrect.o1 xrect.o2 xrect.o3 xshunt.m xshunt.g
-tran 20p 2u 0 20p
-meas tran early avg v(vstore) from=1u to=1.5u
-meas tran late avg v(vstore) from=1.5u to=2u
+tran 20p 1.2u 0 20p
+meas tran early avg v(vstore) from=0.4u to=0.8u
+meas tran late avg v(vstore) from=0.8u to=1.2u
 
 * STRESS
 * The 1.5 V rating covers drain-source, gate-source and gate-drain. The rectifier's diodes have

@@ -18,33 +18,35 @@ cwire_out out 0 50f
 rload out 0 240k
 
 * START-UP PROBE
-* The shunt's slow path settles in milliseconds, too long at 20 ps steps. A second vlimit
-* carrying the expected surplus (15.2 uA less the load) gives the regulated voltage, and the
-* run starts there.
-iprobe 0 probe 10u
+* The shunt's slow path settles in milliseconds, too long at 20 ps steps. A second vlimit, swept
+* down from 1.45 V as in the shunt_dc bench, gives the voltage at which it carries the expected
+* surplus (15.2 uA less the load), and the run starts there. An operating point of the probe
+* alone landed on a starved state at ff with wcs passives.
+vprobe probe 0 1.45
 xprobe probe probe 0 vlimit
-* vlimit's own clamp now rules out the operating point near 5 V. The operating point of the
-* whole deck still fails at slow or fast without help, so the probe keeps a clamp from 1.2 V,
-* which draws under 0.1 nA at 1.3 V, the shunt gates get a guess, and every node gets 1 Tohm.
-dprobe probe clamp dideal
-vclamp clamp 0 1.2
-.model dideal d(is=1e-15 n=1)
+vtarget target 0 10u
+
+* The operating point of the whole deck fails at slow without help, so the shunt gate gets a
+* guess and every node gets 1 Tohm.
 .option rshunt=1e12
-.nodeset v(probe)=1.27 v(xprobe.g)=0.5 v(xshunt.g)=0.5
+.nodeset v(xshunt.g)=0.5
 
 .param vstart=1.26
 .ic v(out)={vstart} v(xrect.o3)={0.75*vstart} v(xrect.o2)={0.5*vstart} v(xrect.o1)={0.25*vstart}
 .ic v(xrect.x4)={0.875*vstart} v(xrect.x3)={0.625*vstart} v(xrect.x2)={0.375*vstart} v(xrect.x1)={0.125*vstart}
 
 .control
-op
-let regulated = v(probe)
-alterparam vstart = $&regulated
+dc vprobe 1.45 1.0 -1m
+let surplus = -i(vprobe)
+meas dc regulated when surplus=v(target) cross=1
+if length(regulated) > 0
+  alterparam vstart = $&regulated
+end
 reset
 
-tran 20p 2u 0 20p
-meas tran early avg v(out) from=1u to=1.5u
-meas tran late avg v(out) from=1.5u to=2u
+tran 20p 1.2u 0 20p
+meas tran early avg v(out) from=0.4u to=0.8u
+meas tran late avg v(out) from=0.8u to=1.2u
 
 * Print nothing while the output still drifts between the last two windows.
 if abs(late - early) < 2m

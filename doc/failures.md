@@ -90,7 +90,15 @@ With the drawn subtractor, one or two of 50 trip samples stopped with 'timestep 
 The first overvoltage clamp took its pull-up bias from the reference, which carries nothing before the reference runs, so the shunt gate rose during a cold start and a charge stalled at 0.45 to 0.52 V. The pull-up M29 now has its gate on VSS, and the stacked M42 and M44 keep its leakage low at 70 C.
 
 ## The shunt's trip spread with four HBT instances a side
-With four instances on each side of the reference, the HBT area mismatch alone gave a trip sigma of 14.3 mV. With eight instances a side the whole trip sigma is 14.8 mV (on) and 15.1 mV (full), and every one of 50 samples lies inside 1.22 to 1.32 V. The rest of the spread is split among the n1 diode (7.2 mV), the three output copies (4.7 mV) and the PMOS mirrors (2.5 to 3.2 mV each). Tripling the n1 mirror gained only 0.3 mV and moved the fast turn-on down to 1.215 V, so it was dropped.
+With four instances on each side of the reference, the HBT area mismatch alone gave a trip sigma of 14.3 mV. With eight instances a side the whole trip sigma was 14.8 mV (on) and 15.1 mV (full). The rest of the spread was split among the n1 diode (7.2 mV), the three output copies (4.7 mV) and the PMOS mirrors (2.5 to 3.2 mV each). Tripling the n1 mirror gained only 0.3 mV and moved the fast turn-on down to 1.215 V, so it was dropped.
+
+An error in the emitter-area ratio reaches SENSE with a gain of about 0.55 V over ln(N k), for an area ratio N and an output copy ratio k, and an error in the mirror ratio with about 0.55 V times k/(1 + k) + 1/ln(N k). The 1:3 copy therefore paid gain on every mirror error. The copy is now 1:1 with the n1 diode made of three pairs, the large side has 32 instances of Nx=10 (ln 40 in place of ln 24), and the sigma is 10.0 mV (on) and 10.1 mV (full).
+
+## Three n1 diodes raised the hot trip
+With I2 split across three diode pairs at 4 nA each, n1 sat at 0.066 V at ff, 70 C and wcs passives, about 2.2 thermal voltages. The diode then carried several percent less than the saturated copies at g, and full_v rose to 1.347 V at that crossing. The same loss of the diode's drain voltage caused most of the earlier 1.338 V there. The long NMOS mirror devices are now 2u/160u, which lifts n1 to 0.105 V, and R4 and the divider were retuned, so full_v is 1.303 V at that crossing.
+
+## A 1 um wide n1 mirror lost the 5 V operating point
+With the long mirror devices at 1u/80u, gmin and source stepping failed in 3 of 50 mismatch samples, one of them with 'timestep too small' at 2.11 V in the sweep down from 5 V. The same W/L at 2u/160u converges in that sample and gives the same trips within 2 mV.
 
 ## The shunt has no large-signal path
 The shunt gate is slewed by about 15 nA on the 34 pF that sets the loop's phase margin, so a charge from 0 V at 0 dBm peaks at 1.555 V at fast and the step from 0 back to -10 dBm pulls VSTORE to 1.035 V. At typical and slow the coupling of that capacitor from VDD raises the gate during a fast charge faster than the amplifier can pull it down, so the charges at -6 and 0 dBm stall at 1.01 to 1.18 V. Three attempts were made and none is in the design:
@@ -100,6 +108,8 @@ The shunt gate is slewed by about 15 nA on the 34 pF that sets the loop's phase 
 
 ## DC sweeps and operating points jumped branches
 Upward DC sweeps of 1 mV and whole-deck operating points landed on states with the comparator starved. The shunt_dc bench sweeps downwards first and then up, each from a solved point, and the loop and harvest benches use rshunt and a nodeset.
+
+At ff, 70 C and wcs passives the rect bench's probe settled on 0.66 V and the shunt_loop bench's operating point failed. The rect bench now finds its starting voltage by a downward DC sweep of the probe, as the harvest bench does. The same sweep in the shunt_loop bench, with the loop's nodes set from it or with the storage node held through 1 GH, still left the operating point on a starved state or without convergence at one corner or another, so that bench keeps its fixed guess. With the retuned shunt (trip near 1.30 V at that crossing) the guess holds there too.
 
 ## The loop margin was read from an unwrapped phase
 A crossing read as +220 degrees, really -140, made the shunt_loop bench pick the wrong power level as the worse one. The phase is now wrapped into -360 to 0 degrees.
