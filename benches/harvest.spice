@@ -33,8 +33,13 @@ cwake wake 0 50f
 * rectifier's 15.2 uA at -10 dBm, 104.7 uA at 0 dBm, less 1.1 uA for the active part), and the
 * run starts there. An operating point of the probe alone landed on a starved state at fast.
 .param iprobe={15.2u*6.89**((prf+10)/10) - 1.1u}
+* The probe leaves the deck before the transient, which then runs in little more than half
+* the time.
+.param probing=1
+.if (probing == 1)
 vprobe probe 0 1.45
 xprobe probe probe 0 vlimit
+.endif
 vtarget target 0 {iprobe}
 
 * The operating point of the whole deck fails at slow without help, so the shunt gate gets a
@@ -53,6 +58,7 @@ meas dc regulated when surplus=v(target) cross=1
 if length(regulated) > 0
   alterparam vstart = $&regulated
 end
+alterparam probing = 0
 reset
 
 save vstore rfh xrect.x1 xrect.x2 xrect.x3 xrect.x4 xrect.o1 xrect.o2 xrect.o3 xshunt.m xshunt.g

@@ -22,8 +22,13 @@ rload out 0 240k
 * down from 1.45 V as in the shunt_dc bench, gives the voltage at which it carries the expected
 * surplus (15.2 uA less the load), and the run starts there. An operating point of the probe
 * alone landed on a starved state at ff with wcs passives.
+* The probe leaves the deck before the transient, which then runs in little more than half
+* the time.
+.param probing=1
+.if (probing == 1)
 vprobe probe 0 1.45
 xprobe probe probe 0 vlimit
+.endif
 vtarget target 0 10u
 
 * The operating point of the whole deck fails at slow without help, so the shunt gate gets a
@@ -42,6 +47,7 @@ meas dc regulated when surplus=v(target) cross=1
 if length(regulated) > 0
   alterparam vstart = $&regulated
 end
+alterparam probing = 0
 reset
 
 tran 20p 1.2u 0 20p
