@@ -19,7 +19,7 @@ Review of the plan
      - At -10 dBm the rectifier's surplus of about 4 uA charges the storage node past 1.32 V in a few ms, and a passive limiter settles at 1.42 to 1.66 V, above the 1.5 V rating of the LV devices.
      - serious
      - vlimit, a shunt regulator with a Brokaw reference on npn13G2 and a Kelvin sense input, which conducts from about 1.25 V and sinks the 0 dBm surplus by 1.29 V at every corner.
-     - harvest bench rows ``harvest_vstore`` and ``harvest_device_voltage`` at -10 dBm in CI and at 0 dBm by ``make harvest-0dbm``, row 5 (``rectifier_vout``) with vlimit in place, ``shunt_loop_phase_margin``, and the startup bench, which ramps the supply with vlimit connected. At -10 dBm the storage node settles at 1.261 to 1.281 V and the largest rated device voltage is 1.262 to 1.281 V over the corners. The storage rows of row 9 are open.
+     - harvest bench rows ``harvest_vstore`` and ``harvest_device_voltage`` at -10 dBm in CI and at 0 dBm by ``make harvest-0dbm``, row 5 (``rectifier_vout``) with vlimit in place, ``shunt_loop_phase_margin``, and the startup bench, which ramps the supply with vlimit connected. At -10 dBm the storage node settles at 1.274 to 1.294 V and the largest rated device voltage is 1.274 to 1.295 V over the corners. The storage rows of row 9 are open.
    * - 2
      - Detector loads in moderate inversion nearly double the detector NMOS offset term, taking the total to about 3 mV.
      - serious
@@ -81,13 +81,13 @@ Review of the first whole circuit and of the changed plan
    * - 11
      - The shunt's trip spread over 50 samples with a sigma of 18 mV, and two samples missed each side of its 1.22 to 1.32 V window.
      - moderate
-     - Eight HBT instances on each side of the reference in place of four, with the divider recentred. Over 50 samples the trip sigma is 14.8 mV (on) and 15.1 mV (full) against the 12 mV aimed at, and every sample lies inside 1.22 to 1.32 V.
+     - The reference copies I2 1:1 into the gate, with an n1 diode of three pairs, and its emitter ratio is 8:320 on 8 and 32 instances, which lowers the trip's gain from both mirror and area mismatch. Over 50 samples the trip sigma is 10.1 mV (on) and 10.2 mV (full), against 12 mV aimed at, and every sample lies inside 1.252 to 1.303 V.
      - ``shunt_on_mismatch`` and ``shunt_full_mismatch`` over 50 samples.
    * - 12
      - The stress figure took the stage-4 diode's gate and drain against its bulk on VSS (1.71 to 1.80 V), which is not what the 1.5 V rating covers.
      - moderate
      - The row takes the two nodes of each rectifier diode and every pair of the shunt's devices, with VSTORE bounding those of vlimit. The voltages against the VSS bulk are printed apart as ``bulk_v`` and bind nothing.
-     - ``harvest_device_voltage`` at -10 dBm at every corner in CI (1.262 to 1.281 V), and at 0 dBm by ``make harvest-0dbm`` (1.269 to 1.294 V). The bulk voltages reach 1.71 to 1.81 V at -10 dBm and 1.91 to 1.99 V at 0 dBm, and bind nothing.
+     - ``harvest_device_voltage`` at -10 dBm at every corner in CI (1.274 to 1.295 V), and at 0 dBm by ``make harvest-0dbm`` (1.282 to 1.299 V). The bulk voltages reach 1.70 to 1.83 V at -10 dBm and 1.90 to 2.01 V at 0 dBm, and bind nothing.
    * - 13
      - On a slow supply ramp the start-up sense node followed VDD, so the injector never conducted and the core started from leakage alone.
      - minor
@@ -106,7 +106,7 @@ Review of the first whole circuit and of the changed plan
    * - 16
      - The shunt collapsed between 2.9 and 3.4 V, so a start from 3 V could not show that the high state was gone.
      - serious
-     - An overvoltage clamp pulls the shunt gate up from 2.6 V (fast) to 3.5 V (slow). The shunt sinks at least 192 uA from 1.32 to 5 V at every corner, and a start from 5 V returns to 1.27 to 1.29 V. The shunt_loop bench lost its clamp; the rect and harvest probes keep theirs as an aid to the operating point, and their comments say so.
+     - An overvoltage clamp pulls the shunt gate up where the mirrors starve it (from 3.7 V at fast). The shunt sinks at least 203 uA from 1.32 to 5 V at every corner, and a start from 5 V returns to 1.280 to 1.285 V. The benches lost their clamps, and the rect and harvest benches find their starting voltage by a downward DC sweep of a probe shunt.
      - ``shunt_least_current`` (the least current from 1.32 to 5 V and back, at least 105 uA) at every corner, and ``storage_return`` (a start from 5 V at 0 dBm).
    * - 17
      - Hundreds of nA on the shunt gate do not hold a charge from 0 V at 0 dBm, which peaked at 1.351 to 1.354 V.

@@ -31,52 +31,54 @@ Rows 1 and 2 and every other bench that holds the detector pair or the subtracto
 
 | row | limit | typ | slow | fast | source | run |
 |---|---|---|---|---|---|---|
-| 1. WAKE set after A steps on (-30 dBm) | 4 us or less | 2.19 us | 2.91 us | 1.87 us | extracted core | R1 |
-| 1. WAKE clear after the swap to B | 4 us or less | 1.67 us | 2.43 us | 1.03 us | extracted core | R1 |
-| VSTORE over the scored windows | printed | 1.199 to 1.203 V | 1.079 to 1.082 V | 1.302 to 1.320 V | extracted core | R1 |
+| 1. WAKE set after A steps on (-30 dBm) | 4 us or less | 2.19 us | 2.91 us | 1.87 us | extracted core | R9 |
+| 1. WAKE clear after the swap to B | 4 us or less | 1.67 us | 2.43 us | 1.03 us | extracted core | R9 |
+| VSTORE over the scored windows | printed | 1.199 to 1.203 V | 1.079 to 1.082 V | 1.301 to 1.320 V | extracted core | R9 |
 | 1. the same, comparator forced high, then low | agree within 0.1 us | 2.195 and 1.671 us, both | | | extracted core | R5 |
-| 2. decision offset sigma, 50 samples | 2.5 mV or less | 1.36 mV | | | extracted core | R1 |
+| 2. decision offset sigma, 50 samples | 2.5 mV or less | 1.36 mV | | | extracted core | R9 |
 | 2. decision offset sigma, 300 samples | 2.5 mV or less | 1.25 mV | | | extracted core | R2 |
-| 3. hysteresis | 4 to 10 mV | 6.40 mV | 5.85 mV | 5.56 mV | extracted core | R1 |
-| hysteresis, 50 samples, every sample | 4.4 to 8.7 mV | 4.99 to 7.45 mV | | | extracted core | R1 |
+| 3. hysteresis | 4 to 10 mV | 6.40 mV | 5.85 mV | 5.56 mV | extracted core | R9 |
+| hysteresis, 50 samples, every sample | 4.4 to 8.7 mV | 4.99 to 7.45 mV | | | extracted core | R9 |
 | hysteresis, 300 samples | 4.4 to 8.7 mV | 4.63 to 7.91 mV | | | extracted core | R2 |
-| falling trip, WAKE low with no identifier | 0 mV or more | 5.02 mV | 4.44 mV | 7.29 mV | extracted core | R1 |
-| falling trip, 50 samples, lowest | 0 mV or more | 1.90 mV | | | extracted core | R1 |
+| falling trip, WAKE low with no identifier | 0 mV or more | 5.02 mV | 4.44 mV | 7.29 mV | extracted core | R9 |
+| falling trip, 50 samples, lowest | 0 mV or more | 1.90 mV | | | extracted core | R9 |
 | falling trip, 300 samples, lowest | 0 mV or more | 1.84 mV | | | extracted core | R2 |
-| common antenna tone, time WAKE leaves its low band | 0 us | 0 us | 0 us | 0 us | extracted core | R1, R6 |
-| 4. current with no RF at 1.2 V | 1.6 uA or less | 1.24 uA | | | extracted core | R1 |
-| 5. rectifier into 240 kohm at -10 dBm | 1.2 V or more | 1.257 V | 1.249 V | 1.297 V | schematic | R1 |
-| 6. reference start-up after a 10 us ramp | 50 us or less | 23.4 us | 27.1 us | 17.8 us | schematic | R1 |
-| reference start-up after a 10 ms ramp, from its end | 50 us or less | settled before the end | same | same | schematic | R1 |
-| reference loop gain, peak | 0.7 or less | 0.332 | 0.328 | 0.314 | schematic | R1 |
-| shunt loop phase margin | 45 degrees or more | 61.6 | 68.8 | 50.2 | schematic | R1 |
-| shunt turn-on voltage | 1.22 V or more | 1.251 V | 1.267 V | 1.221 V | schematic | R1 |
-| shunt full-current voltage | 1.32 V or less | 1.266 V | 1.279 V | 1.290 V | schematic | R1 |
-| shunt turn-on and full current, 50 samples | 1.22 to 1.32 V | 1.222 to 1.305 V | | | schematic | R1 |
-| shunt's least current, 1.32 to 5 V and back | 105 uA or more | 216 uA | 201 uA | 192 uA | schematic | R1 |
-| storage voltage harvesting at -10 dBm | 1.32 V or less | 1.261 V | 1.274 V | 1.281 V | extracted core | R1 |
-| largest rated device voltage at -10 dBm | 1.5 V or less | 1.262 V | 1.278 V | 1.281 V | extracted core | R1 |
-| terminals against the VSS bulk at -10 dBm | binds nothing | 1.743 V | 1.810 V | 1.708 V | extracted core | R1 |
-| storage voltage harvesting at 0 dBm | 1.32 V or less | 1.268 V | 1.278 V | 1.294 V | extracted core | R8 |
-| largest rated device voltage at 0 dBm | 1.5 V or less | 1.269 V | 1.284 V | 1.294 V | extracted core | R8 |
-| terminals against the VSS bulk at 0 dBm | binds nothing | 1.928 V | 1.991 V | 1.910 V | extracted core | R8 |
-| storage peak, charges and power steps | 1.32 V or less | no value, open | no value, open | 1.555 V, open | extracted core | R1 |
-| storage floor after first reaching 1.2 V | 1.08 V or more | no value, open | no value, open | 1.035 V, open | extracted core | R1 |
-| storage peak and floor, 50 samples at fast | as above | 1.528 to 1.589 V and 1.008 to 1.075 V, open | | | extracted core | R1 |
-| storage voltage after a start from 5 V at 0 dBm | 1.08 to 1.32 V | 1.269 V | 1.280 V | 1.291 V | extracted core | R1 |
+| common antenna tone, time WAKE leaves its low band | 0 us | 0 us | 0 us | 0 us | extracted core | R9, R6 |
+| 4. current with no RF at 1.2 V | 1.6 uA or less | 1.24 uA | | | extracted core | R9 |
+| 5. rectifier into 240 kohm at -10 dBm | 1.2 V or more | 1.278 V | 1.266 V | 1.293 V | schematic | R9 |
+| 6. reference start-up after a 10 us ramp | 50 us or less | 23.5 us | 27.1 us | 17.8 us | schematic | R9 |
+| reference start-up after a 10 ms ramp, from its end | 50 us or less | settled before the end | same | same | schematic | R9 |
+| reference loop gain, peak | 0.7 or less | 0.332 | 0.328 | 0.314 | schematic | R9 |
+| shunt loop phase margin | 45 degrees or more | 65.8 | 72.5 | 54.9 | schematic | R9 |
+| shunt turn-on voltage | 1.22 V or more | 1.270 V | 1.283 V | 1.225 V | schematic | R9 |
+| shunt full-current voltage | 1.32 V or less | 1.277 V | 1.290 V | 1.276 V | schematic | R9 |
+| shunt turn-on and full current, 50 samples | 1.22 to 1.32 V | 1.252 to 1.303 V | | | schematic | R9 |
+| shunt trip sigma, 50 samples | 12 mV or less (project aim) | 10.1 mV (turn-on), 10.2 mV (full) | | | schematic | R9 |
+| shunt's least current, 1.32 to 5 V and back | 105 uA or more | 220 uA | 203 uA | 207 uA | schematic | R9 |
+| storage voltage harvesting at -10 dBm | 1.32 V or less | 1.280 V | 1.294 V | 1.274 V | extracted core | R9 |
+| largest rated device voltage at -10 dBm | 1.5 V or less | 1.280 V | 1.295 V | 1.274 V | extracted core | R9 |
+| terminals against the VSS bulk at -10 dBm | binds nothing | 1.762 V | 1.828 V | 1.702 V | extracted core | R9 |
+| storage voltage harvesting at 0 dBm | 1.32 V or less | 1.282 V | 1.294 V | 1.282 V | extracted core | R8 |
+| largest rated device voltage at 0 dBm | 1.5 V or less | 1.283 V | 1.299 V | 1.282 V | extracted core | R8 |
+| terminals against the VSS bulk at 0 dBm | binds nothing | 1.943 V | 2.007 V | 1.897 V | extracted core | R8 |
+| storage peak, charges and power steps | 1.32 V or less | no value, open | no value, open | 1.547 V, open | extracted core | R9 |
+| storage floor after first reaching 1.2 V | 1.08 V or more | no value, open | no value, open | 1.029 V, open | extracted core | R9 |
+| storage peak and floor, 50 samples at fast | as above | 1.527 to 1.572 V and 1.011 to 1.057 V, open | | | extracted core | R9 |
+| storage voltage after a start from 5 V at 0 dBm | 1.08 to 1.32 V | 1.281 V | 1.285 V | 1.280 V | extracted core | R9 |
 | 7. model against transistors | 20% or less | open, no model yet | | | | |
-| stretch: wake at -35 dBm | 4 us or less | WAKE never rises | same | same | extracted core | R1 |
-| stretch: rectifier efficiency at -10 dBm | 20% or more | 19.0% | 15.9% | 23.2% | schematic | R1 |
-| input-referred noise (an estimate from .noise) | binds nothing | -54.7 dBm | | | schematic | R7 |
+| stretch: wake at -35 dBm | 4 us or less | WAKE never rises | same | same | extracted core | R9 |
+| stretch: rectifier efficiency at -10 dBm | 20% or more | 19.0% | 15.9% | 23.2% | schematic | R9 |
+| input-referred noise (an estimate from .noise) | binds nothing | -54.2 dBm | | | extracted core | R7 |
 
-- R1: `bash .ci/run` (`make test`) in a clean clone of commit 483da6b with an empty HOME, 2026-12-23. It ended SIGNOFF OPEN with exit 0, with every failing item on the pending list. Both drawn cells ended SIGNOFF PASS. Every figure but the harvest bench's is the same to the last digit as in an earlier clean-clone run on commit 99a651a, before the harvest run was shortened to 2 us.
-- R2: `make offset-300` on the sources of commit f8f0cf9, 2026-12-23. The offset's mean is 8.29 mV, the intended centre of the trips.
+- R2: `make offset-300` on the sources of commit f8f0cf9, 2026-12-23. The offset's mean is 8.29 mV, the intended centre of the trips. The trip bench holds no part that has changed since.
 - R3: `make bias` on the sources of commit 99a651a.
-- R4: `make crossings` on commit f8f0cf9.
-- R5: `make wake-starts` on commit f8f0cf9.
-- R6: `make common-corners` on the sources of commit f8f0cf9.
-- R7: `make noise` on commit 9211bf0, before the drawn core, the replica change and the retuned match, so it is listed as open. The detector output difference was 3.5 mV at -40 dBm on one branch, and the output noise from 10 Hz to 100 MHz 118 uV rms; the estimate is the branch power whose square-law output equals that noise.
-- R8: `make harvest-0dbm` on the sources of commit 483da6b. The bulk voltages bind nothing, because a junction to the VSS bulk is not what the 1.5 V rating covers.
+- R4: `make crossings` on the sources of commit 2864b24.
+- R5: `make wake-starts` on commit f8f0cf9, before the shunt's reference was retuned.
+- R6: `make common-corners` on the sources of commit f8f0cf9, before the shunt's reference was retuned.
+- R7: `make noise` on the sources of commit 2864b24. The detector output difference was 2.95 mV at -40 dBm on one branch, and the output noise from 10 Hz to 100 MHz 112 uV rms. The estimate is the branch power whose square-law output equals that noise.
+- R8: `make harvest-0dbm` on the sources of commit 2864b24. The bulk voltages bind nothing, because a junction to the VSS bulk is not what the 1.5 V rating covers.
+- R9: `bash .ci/run` in a clean clone of commit 915d65e with an empty HOME and ../shared beside it, 2026-12-23. It ended SIGNOFF OPEN with exit 0, with every failing item on the pending list, and both drawn cells ended SIGNOFF PASS.
+- The shunt's trip sigma is the sample standard deviation of the 50 on_v and full_v figures that R9 printed for shunt_on_mismatch and shunt_full_mismatch, read from its run logs.
 
 At typical the detectors carry 150 nA each (103 nA at slow, 265 nA at fast), and gm/Id is 28.5 for the detector, 27.8 for its load, 30.9 for the subtractor pair, 28.4 for the subtractor load, 28.8 for the comparator input and 31.3 per volt for the comparator ratio device (`make bias`, on the schematic, R3).
 
@@ -91,50 +93,57 @@ Each block's shortest bench was run once outside CI at the crossings of the oper
 | startup: settling after 10 us | 16.1 us | 19.1 us | 25.4 us |
 | startup: settling after 10 ms | settled before the ramp ends | settled before the ramp ends | settled before the ramp ends |
 | iref_loop: peak gain | 0.315 | 0.332 | 0.287 |
-| shunt_dc: turn-on / full current | 1.221 / 1.290 V | 1.263 / 1.275 V | 1.270 / 1.338 V, open |
-| shunt_dc: least current, 1.32 to 5 V | 192 uA | 198 uA | 20 uA, open |
-| shunt_loop: phase margin | 50.2 degrees | 55.8 degrees | not judged, open |
-| rect: output into 240 kohm | 1.297 V | 1.240 V | 0.663 V, open |
+| shunt_dc: turn-on / full current | 1.225 / 1.276 V | 1.279 / 1.285 V | 1.258 / 1.303 V |
+| shunt_dc: least current, 1.32 to 5 V | 207 uA | 202 uA | 174 uA |
+| shunt_loop: phase margin | 54.9 degrees | 60.2 degrees | 68.0 degrees |
+| rect: output into 240 kohm | 1.294 V | 1.256 V | 1.319 V |
 
-The shunt's trip sits too high at ff with wcs passives, because both the wcs rhigh and the wcs HBTs lift it by more than 20 mV. The rect and shunt_loop benches lose their operating point there. All three are listed as open.
+Every block works at the three crossings and meets its rows there. At ff with wcs passives the first shunt had its trip at 1.338 V, because its n1 diode fell out of saturation, and the rect and shunt_loop benches lost their operating point. The retuned shunt and the rect bench's swept probe mended both, as the design failures record.
 
 ### Planted faults
 
 Each fault is a patch in tests/faults/ that signoff applies to a copy of the project.
 
-| fault | slip | what must fail | result in R1 |
+| fault | slip | what must fail | result in R9 |
 |---|---|---|---|
 | startup_open | the start-up injector's drain left off vcn in iref | row 6 | caught: the slow corner settles in 154 us |
 | pair_gate_side | one gate of each A unit of the subtractor pair taken from the INB track | LVS of the drawn subtractor | caught: LVS fails |
-| rect_cut_short | the rect run ended before its averaging windows | row 5 | a miss, on the pending list: signoff counts the cut-short run as an error, not as a failing value |
+| rect_cut_short | the rect run ended at 0.6 us, before its averaging windows end | row 5 | a miss, on the pending list: signoff counts the cut-short run as an error, not as a failing value |
 
 ### CI cost
 
-R1 took 33.5 minutes on eight cores and 210.6 CPU minutes (the user time of `time bash .ci/run`), against an aim of 30 minutes and 200 CPU minutes, so it stands on the pending list. The three harvest runs of R8 shared the machine for its first 11 minutes. Half its CPU time, about 105 minutes, is what a two-core machine should need, inside the two hours that CI has. Each bench's time below is the sum over its ngspice runs, from the start to the end of each run, with eight runs at a time on eight cores, so it is a little longer than CPU time.
+R9 took 40.7 minutes on eight cores and 288.1 CPU minutes (the user time of `time bash .ci/run`), against an aim of 30 minutes and 200 CPU minutes, so the cost stands on the pending list. Each bench's time below is the sum over its ngspice runs, from the start to the end of each run, with eight runs at a time on eight cores.
 
 | bench | runs | minutes |
 |---|---|---|
-| wake | 3 | 66.6 |
-| wake35 (stretch rows only) | 3 | 56.7 |
-| harvest | 3 | 27.2 |
-| rect | 3 | 24.7 |
-| storage | 103 | 12.8 |
-| rect, cut-short fault | 3 | 11.8 |
-| trip | 53 | 11.4 |
-| rect_eff | 3 | 10.8 |
-| common | 1 | 4.7 |
-| shunt_dc, startup, startup fault, shunt_loop, idle, iref_loop | 113 | 2.5 |
+| wake | 3 | 98.4 |
+| wake35 (stretch rows only) | 3 | 90.5 |
+| harvest | 3 | 22.3 |
+| storage | 103 | 20.0 |
+| rect | 3 | 15.0 |
+| trip | 53 | 13.8 |
+| rect_eff | 3 | 12.5 |
+| common | 1 | 6.8 |
+| rect, cut-short fault | 3 | about 5 |
+| shunt_dc, startup, startup fault, shunt_loop, idle, iref_loop | 113 | 3.0 |
 | DRC, LVS and extraction of both drawn cells | | under 1 |
 
-The storage bench takes 5 us steps and the harvest bench 2 us of RF, which took about 43 and 16 minutes off the first clean-clone run (268 CPU minutes, commit 99a651a).
+The six whole-macro runs at 2.45 GHz that the locked rows ask for (wake and wake35 at three corners) take 189 of those minutes. Each steps about 600 thousand times through 9.4 us of RF, and the shunt's devices take about 40% of every step (a 0.3 us slice of the typical wake run took 54 s without vlimit and 88 s with it). Eight runs at a time also stretch each run, and the same slice took 1.35 times as long while CI ran beside it. Three changes took the rest down, and none moved a voltage by more than 1.5 mV or a phase margin by more than 0.2 degrees:
+- the rect and harvest runs average over 0.4 to 1.2 us of a run started from a swept probe, in place of 1 to 2 us;
+- the probe leaves the rect and harvest decks before their transients (rect from 7.2 to 4.0 minutes at typical, run alone);
+- every deck is solved with KLU, which took a fifth off the slice, but nothing measurable off the whole wake runs in CI (98.4 against 100.3 minutes).
+
+The comparisons in CI are against a clean-clone run of commit 2864b24, the last before KLU, which took 46.2 minutes and 315.5 CPU minutes.
+
+With the last two the harvest runs went from 31.3 to 22.3 minutes and the rect runs from 25.2 to 15.0 minutes. ngspice's default reltol of 1e-3 in the wake decks would save about a quarter of their steps, but it moved the typical set time from 2.19 to 2.26 us, so the decks keep 1e-4. A two-core machine, with two runs at a time, should need about 105 minutes, estimated from the bench times and the slice's stretch factor, and not run.
 
 ## Where the design stands
 
 - Every block is transistors of the kit. envdet_pair and subtractor are drawn in Magic as common-centroid arrays with dummies, pass DRC and LVS in their own configurations, and the whole-macro benches take their extraction. The behavioural model, its fault and the datasheet are not built yet.
 - WAKE meets row 1 at every corner on the extracted core, with at least 1.1 us in hand at slow. The branch L-match was retuned on the extracted core, whose detector input resonates at a lower inductance than the schematic's.
 - The replica now runs at the detectors' drain voltage, so the detectors carry the 150 nA that their ratio sets. The comparator's ratio is 19/17, which centres the hysteresis at 6.4 mV, and every one of 300 samples lies inside 4.4 to 8.7 mV.
-- The shunt has no operating point with itself off any more: a clamp holds its gate up from 2.6 to 3.5 V, and it sinks at least 192 uA from 1.32 to 5 V. Its trip holds 1.22 to 1.32 V at every corner and in every one of 50 samples, but not at ff with wcs passives (1.338 V).
-- The shunt still has no large-signal path, so the storage rows are open. A charge from 0 V at 0 dBm peaks at 1.555 V at fast, a step from 0 back to -10 dBm pulls VSTORE to 1.035 V, and at typical and slow the charges at -6 and 0 dBm stall at 1.165 to 1.183 V and 1.010 to 1.138 V, under the 1.2 V that the rows count from and at slow under the 1.08 V edge of the supply range. Three attempts at a source and sink path are recorded with the design failures.
+- The shunt has no operating point with itself off any more. A clamp holds its gate up where the mirrors starve it (from 3.7 V at fast), and it sinks at least 174 uA from 1.32 to 5 V at every corner and crossing. Its reference copies I2 1:1 against an 8:320 emitter ratio, so the trip sigma over 50 samples is 10.1 mV, and the trip holds 1.22 to 1.32 V at every corner, at every crossing and in every one of 50 samples.
+- The shunt still has no large-signal path, so the storage rows are open. A charge from 0 V at 0 dBm peaks at 1.547 V at fast, a step from 0 back to -10 dBm pulls VSTORE to 1.029 V, and at typical and slow the charges at -6 and 0 dBm never reach the 1.2 V that the rows count from. Three attempts at a source and sink path are recorded with the design failures, and the rows stay open until the rest of the specification is built.
 - The estimated wire loads of spice/wurx_active.spice stand for the routes between the blocks, which no drawn cell covers yet, so they stay.
 
 ## Use

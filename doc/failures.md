@@ -66,7 +66,7 @@ With 10 pF of compensation the margin with 100 nF was 33 degrees. 34 pF from VDD
 The HBT self-heating network gave NaN temperatures at ff and 70 C with nA currents. The HBTs run with self-heating off, which is negligible at their currents.
 
 ## The shunt had a second operating point above 3 V
-Above about 3 V the shunt collapsed (between 2.9 and 3.4 V over the corners), and one rect run settled at 4.3 V. The cause was drain leakage in the mirror that copies I2: M8's gate sits near VDD while n1 stays near 0.2 V, so at 3.4 V the current into n1 was five times I2, three copies of it outweighed I1, and the gate was pulled down. An overvoltage clamp now pulls the shunt gate up once VSTORE passes 2.6 V (fast) to 3.5 V (slow). Six long PMOS diodes and an 8 Mohm rhigh form its sense, and the stack draws under 3 nA at 1.32 V. The shunt now sinks at least 192 uA from 1.32 to 5 V at every corner, in both sweep directions, and a start from 5 V at 0 dBm comes back to 1.27 to 1.29 V. The probe vlimit in the rect and harvest benches keeps a diode from 1.2 V, because the whole deck's operating point at slow still lands on a starved state without it.
+Above about 3 V the shunt collapsed (between 2.9 and 3.4 V over the corners), and one rect run settled at 4.3 V. The cause was drain leakage in the mirror that copies I2: M8's gate sits near VDD while n1 stays near 0.2 V, so at 3.4 V the current into n1 was five times I2, three copies of it outweighed I1, and the gate was pulled down. An overvoltage clamp now pulls the shunt gate up once VSTORE passes 2.6 V (fast) to 3.5 V (slow). Six long PMOS diodes and an 8 Mohm rhigh form its sense, and the stack draws under 3 nA at 1.32 V. With the clamp the shunt sank at least 192 uA from 1.32 to 5 V at every corner, in both sweep directions, and a start from 5 V at 0 dBm came back to 1.27 to 1.29 V. The rect bench's probe then kept a diode from 1.2 V as an aid to the operating point, and a downward DC sweep of the probe has since replaced it.
 
 ## The detectors ran at 4.2 times the replica current
 The replica was a diode-connected NMOS at about 0.16 V drain to source, while the detectors sit at about 0.88 V under their PMOS loads. With an Early voltage of 2 to 3 V the detectors drew 212 nA each at typical against 150 nA planned. A follower that lifted the replica's drain reached only 0.32 V and did not track the supply. The replica is now a whole detector finger with a third of a load above it, so its drain sits at the detectors' output level at every supply, and a PMOS copy of its current is returned against the reference at IBIAS through an NMOS mirror. The loop has about 96 degrees of phase margin, and the detectors carry 150 nA at typical (3.0 to 3.1 times the replica at every corner).
@@ -92,7 +92,7 @@ The first overvoltage clamp took its pull-up bias from the reference, which carr
 ## The shunt's trip spread with four HBT instances a side
 With four instances on each side of the reference, the HBT area mismatch alone gave a trip sigma of 14.3 mV. With eight instances a side the whole trip sigma was 14.8 mV (on) and 15.1 mV (full). The rest of the spread was split among the n1 diode (7.2 mV), the three output copies (4.7 mV) and the PMOS mirrors (2.5 to 3.2 mV each). Tripling the n1 mirror gained only 0.3 mV and moved the fast turn-on down to 1.215 V, so it was dropped.
 
-An error in the emitter-area ratio reaches SENSE with a gain of about 0.55 V over ln(N k), for an area ratio N and an output copy ratio k, and an error in the mirror ratio with about 0.55 V times k/(1 + k) + 1/ln(N k). The 1:3 copy therefore paid gain on every mirror error. The copy is now 1:1 with the n1 diode made of three pairs, the large side has 32 instances of Nx=10 (ln 40 in place of ln 24), and the sigma is 10.0 mV (on) and 10.1 mV (full).
+An error in the emitter-area ratio reaches SENSE with a gain of about 0.55 V over ln(N k), for an area ratio N and an output copy ratio k, and an error in the mirror ratio with about 0.55 V times k/(1 + k) + 1/ln(N k). The 1:3 copy therefore paid gain on every mirror error. The copy is now 1:1 with the n1 diode made of three pairs, the large side has 32 instances of Nx=10 (ln 40 in place of ln 24), and the sigma is 10.1 mV (on) and 10.2 mV (full).
 
 ## Three n1 diodes raised the hot trip
 With I2 split across three diode pairs at 4 nA each, n1 sat at 0.066 V at ff, 70 C and wcs passives, about 2.2 thermal voltages. The diode then carried several percent less than the saturated copies at g, and full_v rose to 1.347 V at that crossing. The same loss of the diode's drain voltage caused most of the earlier 1.338 V there. The long NMOS mirror devices are now 2u/160u, which lifts n1 to 0.105 V, and R4 and the divider were retuned, so full_v is 1.303 V at that crossing.
@@ -125,3 +125,6 @@ Full-width tracks let INB cross the OUTA bus while INA crossed neither output. E
 
 ## LVS of the detector pair
 The OUTB riser ended 0.15 um below its track over the loads, so that track's via landed on nothing and OUTB split in two. Each riser now runs to the higher of its capacitor tab and its topmost track. Magic also writes rhigh without the nSD and EXTBlock layers, so LVS found no resistor, and the script now adds both layers over each resistor, grown by 0.18 um, to the GDS it writes.
+
+## CI ran past its 30 minutes
+After the shunt's reference was retuned, a clean-clone run took 46.2 minutes and 315.5 CPU minutes. The six whole-macro wake runs at 2.45 GHz took 194 of them, because every step evaluates the shunt's devices (about 40% of a step) and eight runs at a time stretch each run by about a third. Three attempts took 27 CPU minutes off: shorter rect and harvest runs from a swept probe, the probe taken out of those decks before the transient, and KLU in place of the default solver. The next run took 40.7 minutes and 288.1 CPU minutes, so the cost stays open. The wake decks keep a reltol of 1e-4, because 1e-3 moved the typical set time by 3%.
