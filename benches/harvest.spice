@@ -112,8 +112,8 @@ let pump = max(pump, vecmax(abs(v(rfh) - x3)))
 let pump = max(pump, vecmax(abs(v(rfh) - x4)))
 let pump = max(pump, vecmax(abs(top - gate)))
 
-* Print nothing while the storage node still drifts between the last two windows.
-if abs(late - early) < 2m
+* Print nothing while the storage node still drifts by 4 mV/us between the centres of the windows.
+if abs(late - early) < 1.6m
   let vstore_v = late
   echo "vstore_v = $&vstore_v"
   let max_device_v = across

@@ -54,8 +54,8 @@ tran 20p 1.2u 0 20p
 meas tran early avg v(out) from=0.4u to=0.8u
 meas tran late avg v(out) from=0.8u to=1.2u
 
-* Print nothing while the output still drifts between the last two windows.
-if abs(late - early) < 2m
+* Print nothing while the output still drifts by 4 mV/us between the centres of the windows.
+if abs(late - early) < 1.6m
   let vout_v = late
   echo "vout_v = $&vout_v"
 end
