@@ -77,7 +77,7 @@ Rows 1 and 2 and every other bench that holds the detector pair or the subtracto
 - R6: `make common-corners` on the sources of commit f8f0cf9, before the shunt's reference was retuned.
 - R7: `make noise` on the sources of commit 2864b24. The detector output difference was 2.95 mV at -40 dBm on one branch, and the output noise from 10 Hz to 100 MHz 112 uV rms. The estimate is the branch power whose square-law output equals that noise.
 - R8: `make harvest-0dbm` on the sources of commit 2864b24. The bulk voltages bind nothing, because a junction to the VSS bulk is not what the 1.5 V rating covers.
-- R9: `bash .ci/run` in a clean clone of commit 915d65e with an empty HOME and ../shared beside it, 2026-12-23. It ended SIGNOFF OPEN with exit 0, with every failing item on the pending list, and both drawn cells ended SIGNOFF PASS.
+- R9: `bash .ci/run` in a clean clone of commit dd92835 with an empty HOME and ../shared beside it, 2026-12-23. It ended SIGNOFF OPEN with exit 0, with every failing item on the pending list, and both drawn cells ended SIGNOFF PASS.
 - The shunt's trip sigma is the sample standard deviation of the 50 on_v and full_v figures that R9 printed for shunt_on_mismatch and shunt_full_mismatch, read from its run logs.
 
 At typical the detectors carry 150 nA each (103 nA at slow, 265 nA at fast), and gm/Id is 28.5 for the detector, 27.8 for its load, 30.9 for the subtractor pair, 28.4 for the subtractor load, 28.8 for the comparator input and 31.3 per volt for the comparator ratio device (`make bias`, on the schematic, R3).
@@ -112,30 +112,30 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 
 ### CI cost
 
-R9 took 40.7 minutes on eight cores and 288.1 CPU minutes (the user time of `time bash .ci/run`), against an aim of 30 minutes and 200 CPU minutes, so the cost stands on the pending list. Each bench's time below is the sum over its ngspice runs, from the start to the end of each run, with eight runs at a time on eight cores.
+R9 took 38.7 minutes on eight cores and 272.1 CPU minutes (the user time of `time bash .ci/run`), against an aim of 30 minutes and 200 CPU minutes, so the cost stands on the pending list. Each bench's time below is the sum over its ngspice runs, from the start to the end of each run, with eight runs at a time on eight cores.
 
 | bench | runs | minutes |
 |---|---|---|
-| wake | 3 | 98.4 |
-| wake35 (stretch rows only) | 3 | 90.5 |
-| harvest | 3 | 22.3 |
-| storage | 103 | 20.0 |
-| rect | 3 | 15.0 |
-| trip | 53 | 13.8 |
-| rect_eff | 3 | 12.5 |
-| common | 1 | 6.8 |
+| wake | 3 | 93.6 |
+| wake35 (stretch rows only) | 3 | 88.9 |
+| storage | 103 | 22.0 |
+| harvest | 3 | 19.2 |
+| rect | 3 | 11.7 |
+| trip | 53 | 10.8 |
+| rect_eff | 3 | 10.1 |
+| common | 1 | 5.8 |
 | rect, cut-short fault | 3 | about 5 |
-| shunt_dc, startup, startup fault, shunt_loop, idle, iref_loop | 113 | 3.0 |
+| shunt_dc, startup, startup fault, shunt_loop, idle, iref_loop | 113 | 3 |
 | DRC, LVS and extraction of both drawn cells | | under 1 |
 
-The six whole-macro runs at 2.45 GHz that the locked rows ask for (wake and wake35 at three corners) take 189 of those minutes. Each steps about 600 thousand times through 9.4 us of RF, and the shunt's devices take about 40% of every step (a 0.3 us slice of the typical wake run took 54 s without vlimit and 88 s with it). Eight runs at a time also stretch each run, and the same slice took 1.35 times as long while CI ran beside it. Three changes took the rest down, and none moved a voltage by more than 1.5 mV or a phase margin by more than 0.2 degrees:
+The six whole-macro runs at 2.45 GHz that the locked rows ask for (wake and wake35 at three corners) take 182 of those minutes. Each steps about 600 thousand times through 9.4 us of RF, and the shunt's devices take about 40% of every step (a 0.3 us slice of the typical wake run took 54 s without vlimit and 88 s with it). Eight runs at a time also stretch each run, and the same slice took 1.35 times as long while CI ran beside it. Three changes took the rest down, and none moved a voltage by more than 1.5 mV or a phase margin by more than 0.2 degrees:
 - the rect and harvest runs average over 0.4 to 1.2 us of a run started from a swept probe, in place of 1 to 2 us;
-- the probe leaves the rect and harvest decks before their transients (rect from 7.2 to 4.0 minutes at typical, run alone);
-- every deck is solved with KLU, which took a fifth off the slice, but nothing measurable off the whole wake runs in CI (98.4 against 100.3 minutes).
+- the probe leaves the rect and harvest decks before their transients (rect from 7.2 to 4.0 minutes at typical, the two decks run side by side);
+- every deck is solved with KLU, which took a fifth off the slice, but nothing measurable off the whole wake runs in CI (93.6 against 100.3 minutes, within what the load on the machine moves).
 
 The comparisons in CI are against a clean-clone run of commit 2864b24, the last before KLU, which took 46.2 minutes and 315.5 CPU minutes.
 
-With the last two the harvest runs went from 31.3 to 22.3 minutes and the rect runs from 25.2 to 15.0 minutes. ngspice's default reltol of 1e-3 in the wake decks would save about a quarter of their steps, but it moved the typical set time from 2.19 to 2.26 us, so the decks keep 1e-4. A two-core machine, with two runs at a time, should need about 105 minutes, estimated from the bench times and the slice's stretch factor, and not run.
+With the last two the harvest runs went from 31.3 to 19.2 minutes and the rect runs from 25.2 to 11.7 minutes. ngspice's default reltol of 1e-3 in the wake decks would save about a quarter of their steps, but it moved the typical set time from 2.19 to 2.26 us, so the decks keep 1e-4. A two-core machine, with two runs at a time, should need about 100 minutes, estimated from the bench times and the slice's stretch factor, and not run.
 
 ## Where the design stands
 

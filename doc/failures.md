@@ -127,4 +127,4 @@ Full-width tracks let INB cross the OUTA bus while INA crossed neither output. E
 The OUTB riser ended 0.15 um below its track over the loads, so that track's via landed on nothing and OUTB split in two. Each riser now runs to the higher of its capacitor tab and its topmost track. Magic also writes rhigh without the nSD and EXTBlock layers, so LVS found no resistor, and the script now adds both layers over each resistor, grown by 0.18 um, to the GDS it writes.
 
 ## CI ran past its 30 minutes
-After the shunt's reference was retuned, a clean-clone run took 46.2 minutes and 315.5 CPU minutes. The six whole-macro wake runs at 2.45 GHz took 194 of them, because every step evaluates the shunt's devices (about 40% of a step) and eight runs at a time stretch each run by about a third. Three attempts took 27 CPU minutes off: shorter rect and harvest runs from a swept probe, the probe taken out of those decks before the transient, and KLU in place of the default solver. The next run took 40.7 minutes and 288.1 CPU minutes, so the cost stays open. The wake decks keep a reltol of 1e-4, because 1e-3 moved the typical set time by 3%.
+After the shunt's reference was retuned, a clean-clone run took 46.2 minutes and 315.5 CPU minutes. The six whole-macro wake runs at 2.45 GHz took 194 of them, because every step evaluates the shunt's devices (about 40% of a step) and eight runs at a time stretch each run by about a third. Three attempts took 43 CPU minutes off: shorter rect and harvest runs from a swept probe, the probe taken out of those decks before the transient, and KLU in place of the default solver. The run after them took 38.7 minutes and 272.1 CPU minutes, so the cost stays open. The wake decks keep a reltol of 1e-4, because 1e-3 moved the typical set time by 3%.
