@@ -7,7 +7,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1
 export PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists layouts layout-plots test unit signoff pending wake-starts common-corners harvest-0dbm offset-300 crossings bias noise
+.PHONY: all netlists layouts layout-plots schematic-plots test unit signoff pending wake-starts common-corners harvest-0dbm offset-300 crossings bias noise sensitivity threshold-split
 
 # MAIN JOB
 all: netlists layouts
@@ -46,6 +46,20 @@ doc/plots/%_layout.png: build/layout/%.gds layout/png.py
 	@mkdir -p doc/plots
 	$(PYTHON_EXE) layout/png.py $< $@ $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
+# Pictures of the schematics, committed. xschem writes SVG without a display, and
+# rsvg-convert (Debian package librsvg2-bin) makes the PNG. vlimit is left out because
+# its 40 bipolar instances need a picture well over 150 kB to stay readable.
+SCHEMATIC_PLOTS := envdet_pair subtractor dickson4 iref schmitt
+
+schematic-plots: $(SCHEMATIC_PLOTS:%=doc/plots/%_schematic.png)
+
+doc/plots/%_schematic.png: xschem/%.sch xschem/png.tcl xschem/xschemrc
+	@mkdir -p doc/plots build/plots $(HOME)/.xschem
+	@rm -f build/plots/$*.svg
+	xschem -q -x --rcfile xschem/xschemrc --tcl 'set dark_colorscheme 0' --command 'source xschem/png.tcl; plot $< build/plots/$*.svg' $< >build/plots/$*.log 2>&1
+	@test -s build/plots/$*.svg || { cat build/plots/$*.log; echo "no picture of $*"; exit 1; }
+	rsvg-convert -b white -o $@ build/plots/$*.svg
+
 # CI
 test: netlists layouts unit signoff pending
 
@@ -53,6 +67,7 @@ unit:
 	tclsh tests/measure.test
 	tclsh tests/iref_loop.test
 	tclsh tests/merge_fingers.test
+	python3 tests/model_test.py
 
 signoff: netlists layouts
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
@@ -83,6 +98,20 @@ offset-300: netlists layouts
 # Each block's shortest bench at the crossings of the operating range
 crossings: netlists layouts
 	signoff sim signoff/extra/crossings.toml trip startup iref_loop shunt_dc shunt_loop rect --corner fast_low,slow_bcs,fast_wcs --samples 0 -j 2 --out build/signoff/crossings
+
+# The model at every corner, and the stronger branch's power at which WAKE sets against the
+# branch imbalance, with the antenna bench's imbalance as one more point
+ANTENNA_IMBALANCE_DB ?= 2
+sensitivity: netlists layouts
+	signoff sim signoff/wurx.toml model --corner typ,slow,fast -j 3 --out build/signoff/sensitivity
+	python3 model/study.py sensitivity $(foreach corner,typ slow fast,build/signoff/sensitivity/spec/model/$(corner)/model.json) --imbalance=$(ANTENNA_IMBALANCE_DB)
+
+# The wake threshold's error split among detector mismatch, decision offset, hysteresis and noise
+SPLIT := build/signoff/threshold_split
+threshold-split: netlists layouts
+	signoff sim signoff/wurx.toml detector_offset trip --corner typ --samples 50 -j 8 --out $(SPLIT)/samples
+	signoff sim signoff/wurx.toml model noise --corner typ -j 2 --out $(SPLIT)/typ
+	python3 model/study.py split $(SPLIT)/typ/spec/model/typ/model.json '$(SPLIT)/samples/spec/detector_offset/typ_sample_*/run.log' '$(SPLIT)/samples/spec/trip/typ_sample_*/post.log' $(SPLIT)/typ/spec/noise/typ/run.log
 
 # Detector current and gm/Id of each pair, on the schematic
 bias: netlists

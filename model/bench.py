@@ -1,0 +1,227 @@
+#!/usr/bin/env python3
+"""The model bench: characterise the blocks at the corner, then hold the model to a -30 dBm run."""
+
+import json
+import os
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import spice
+from wurx import (Decision, Detector, ModelError, agreement_pct, interpolate,
+                  thermal_voltage, wake_threshold)
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+COMPARED_DBM = -30.0
+GATE_SWEEP = (0.0, 0.6, 0.0005)     # forced detector gate bias, volts
+LOAD_STEP = 0.0005                 # forced detector output, volts
+OFF_GATE_V = -0.3
+SLOPE_HALF_STEP = 0.005            # for n, either side of the bias
+TRIP_ZERO_S = 19e-6             # trip bench time with no test current
+SETTLED = 0.01                  # largest change of vd between the last two windows, relative
+
+
+def setting(name):
+    value = os.environ.get(name, "")
+    if not value:
+        raise ModelError(f"{name} is not set")
+    return value
+
+
+def write(folder, name, text):
+    path = os.path.join(folder, name)
+    with open(path, "w") as stream:
+        stream.write(text)
+    return path
+
+
+def preamble(title, header, netlist):
+    return f"""{title}
+.include "{header}"
+.include "{netlist}"
+.include "{ROOT}/benches/board.spice"
+.include "{ROOT}/spice/wurx_active.spice"
+"""
+
+
+# The active part with its board on both branches and the SoC's buffer on WAKE, as in the
+# RF benches. Source A is named so that each deck can drive it.
+ACTIVE = """
+rsrca srca pa 50
+rsrcb pb 0 50
+xbanka pa qa 0 bank
+xbankb pb qb 0 bank
+xmatcha qa rfa 0 match_branch
+xmatchb qb rfb 0 match_branch
+vdd vdd 0 {vdd}
+xdut rfa rfb vdd wake 0 wurx_active
+vsoc soc 0 {vdd}
+xsoc socin wake soc 0 sg13g2_buf_1
+cwake wake 0 50f
+"""
+
+
+# CHARACTERISATION
+# The operating point gives the detector bias and the current drawn, and a small-signal run the
+# gate swing per volt of source. A lone pair on a forced gate bias gives the static curve from
+# gate to output, and another with its detectors off the current of the diode load against the
+# output voltage, so that the detector current along the curve is known.
+def characterise(folder, header, netlist, vdd):
+    deck = preamble("WURX model operating point", header, netlist) + ACTIVE + """
+vsrca srca 0 dc 0 ac 1
+
+.control
+op
+let bias_v = v(xdut.idet)
+let current_ua = -i(vdd) * 1e6
+print bias_v current_ua
+ac lin 1 2.45g 2.45g
+let swing_gain = mag(v(xdut.xenv.ga))
+print swing_gain
+.endc
+.end
+"""
+    path = write(folder, "operating_point.spice", deck)
+    log = spice.run(path, folder, "operating_point.log")
+    where = os.path.join(folder, "operating_point.log")
+    bias_v = spice.figure(log, "bias_v", where)
+    current_ua = spice.figure(log, "current_ua", where)
+    swing_gain = spice.figure(log, "swing_gain", where)
+
+    deck = f"""WURX model detector curves
+.include "{header}"
+.include "{netlist}"
+vdd vdd 0 {{vdd}}
+vgate gate 0 0.2
+xpair 0 0 pair_outa pair_outb gate vdd 0 envdet_pair
+voff off 0 {OFF_GATE_V}
+vload load 0 0.8
+xload 0 0 load load_outb off vdd 0 envdet_pair
+
+.control
+set wr_singlescale
+set wr_vecnames
+dc vgate {GATE_SWEEP[0]} {GATE_SWEEP[1]} {GATE_SWEEP[2]}
+let output_v = v(pair_outa)
+wrdata curve.txt output_v
+* At slow the load sweep failed to converge from the end of the gate sweep, so it starts afresh.
+reset
+dc vload 0 {vdd} {LOAD_STEP}
+let load_a = i(vload)
+wrdata load.txt load_a
+.endc
+.end
+"""
+    path = write(folder, "curves.spice", deck)
+    spice.run(path, folder, "curves.log")
+    gate_v, output_v = spice.read_table(os.path.join(folder, "curve.txt"), ["v-sweep", "output_v"])
+    load_v, load_a = spice.read_table(os.path.join(folder, "load.txt"), ["v-sweep", "load_a"])
+    current_a = [interpolate(load_v, load_a, v) for v in output_v]
+    return bias_v, current_ua, swing_gain, gate_v, output_v, current_a
+
+
+# TRIP
+# The trip bench's own deck, with the corner's models and cells in front of it
+def trip(folder, header, netlist):
+    with open(os.path.join(ROOT, "benches", "trip.spice")) as stream:
+        lines = stream.read().splitlines()
+    body = "\n".join(lines[1:]).replace(".include ../spice/", f'.include {ROOT}/spice/')
+    deck = f"""WURX model trip run
+.include "{header}"
+.include "{netlist}"
+{body}
+"""
+    path = write(folder, "trip.spice", deck)
+    spice.run(path, folder, "trip.log")
+    result = subprocess.run(
+        ["tclsh", os.path.join(ROOT, "benches", "measure.tcl"), "trip",
+         os.path.join(folder, "trip.txt"), str(TRIP_ZERO_S)],
+        capture_output=True, text=True)
+    if result.returncode != 0:
+        raise ModelError(f"trip measure failed: {result.stderr.strip()}")
+    where = "the trip measure"
+    return {name: spice.figure(result.stdout, f"{name}_mv", where) / 1e3
+            for name in ("rise", "fall", "offset", "hyst")}
+
+
+# TRANSISTOR RUN
+# -30 dBm on A from 0.1 us, B silent. vd is averaged over two late windows, and the run counts
+# only when they agree.
+def transistors(folder, header, netlist):
+    deck = preamble("WURX model comparison, -30 dBm on branch A", header, netlist) + f"""
+.param vbranch={{2*sqrt(100*1e-3*pwr(10, {COMPARED_DBM}/10))}}
+venva enva 0 pwl(0 0 0.1u 0 0.12u 1)
+bsrca srca 0 v={{vbranch}}*v(enva)*sin(2*pi*2.45g*time)
+""" + ACTIVE + """
+.option chgtol=1e-12 trtol=15
+.save v(xdut.outa) v(xdut.outb)
+
+.control
+tran 1n 3u 0 20p
+let vd = v(xdut.outb) - v(xdut.outa)
+meas tran vd_rest avg vd from=0 to=0.1u
+meas tran vd_early avg vd from=2u to=2.5u
+meas tran vd_late avg vd from=2.5u to=3u
+let early_v = vd_early - vd_rest
+let late_v = vd_late - vd_rest
+print early_v late_v
+.endc
+.end
+"""
+    path = write(folder, "transistors.spice", deck)
+    log = spice.run(path, folder, "transistors.log")
+    where = os.path.join(folder, "transistors.log")
+    return settled(spice.figure(log, "early_v", where), spice.figure(log, "late_v", where))
+
+
+def settled(early_v, late_v):
+    if late_v <= 0 or abs(late_v - early_v) > SETTLED * abs(late_v):
+        raise ModelError(f"vd has not settled: {early_v * 1e3:.3f} mV, then {late_v * 1e3:.3f} mV")
+    return late_v
+
+
+def main():
+    folder = setting("SIGNOFF_DIR")
+    header = setting("SIGNOFF_HEADER")
+    netlist = setting("SIGNOFF_NETLIST")
+    temp_c = spice.number(setting("SIGNOFF_TEMP"), "SIGNOFF_TEMP")
+    vdd = spice.number(setting("SIGNOFF_VDD"), "SIGNOFF_VDD")
+
+    bias_v, current_ua, swing_gain, gate_v, output_v, current_a = characterise(folder, header, netlist, vdd)
+    slope_n = 1.0 / (spice.log_slope(gate_v, current_a, bias_v, SLOPE_HALF_STEP)
+                     * thermal_voltage(temp_c))
+    trips = trip(folder, header, netlist)
+    detector = Detector(gate_v, output_v, current_a, bias_v, swing_gain)
+    decision = Decision(trips["fall"], trips["hyst"])
+    model_v = detector.difference(COMPARED_DBM)
+    threshold_dbm = wake_threshold(detector, decision)
+
+    with open(os.path.join(folder, "model.json"), "w") as stream:
+        json.dump({"corner": os.environ.get("SIGNOFF_CORNER", ""), "temp_c": temp_c,
+                   "bias_v": bias_v, "slope_n": slope_n, "swing_gain": swing_gain,
+                   "gate_v": gate_v, "output_v": output_v, "current_a": current_a, "current_ua": current_ua,
+                   "fall_v": decision.fall_v, "hysteresis_v": decision.hysteresis_v,
+                   "offset_v": trips["offset"]}, stream)
+
+    transistor_v = transistors(folder, header, netlist)
+    print(f"bias_v = {bias_v:.5f}")
+    print(f"slope_n = {slope_n:.4f}")
+    print(f"swing_gain = {swing_gain:.4f}")
+    print(f"gate_swing_mv = {detector.gate_swing(COMPARED_DBM) * 1e3:.3f}")
+    print(f"offset_mv = {trips['offset'] * 1e3:.4f}")
+    print(f"hyst_mv = {decision.hysteresis_v * 1e3:.4f}")
+    print(f"rise_mv = {decision.rise_v * 1e3:.4f}")
+    print(f"current_ua = {current_ua:.4f}")
+    print(f"threshold_dbm = {threshold_dbm:.3f}")
+    print(f"model_diff_mv = {model_v * 1e3:.4f}")
+    print(f"transistor_diff_mv = {transistor_v * 1e3:.4f}")
+    print(f"det_diff_err_pct = {agreement_pct(model_v, transistor_v):.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ModelError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)
