@@ -7,7 +7,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1
 export PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists layouts layout-plots schematic-plots test unit signoff pending wake-starts common-corners harvest-0dbm offset-300 crossings bias noise sensitivity threshold-split
+.PHONY: all netlists layouts layout-plots schematic-plots plots test unit signoff pending wake-starts common-corners harvest-0dbm offset-300 crossings bias noise sensitivity threshold-split
 
 # MAIN JOB
 all: netlists layouts
@@ -60,6 +60,17 @@ doc/plots/%_schematic.png: xschem/%.sch xschem/png.tcl xschem/xschemrc
 	@test -s build/plots/$*.svg || { cat build/plots/$*.log; echo "no picture of $*"; exit 1; }
 	rsvg-convert -b white -o $@ build/plots/$*.svg
 
+# The datasheet's curves, committed. Matplotlib is Debian's python3-matplotlib.
+PLOTS := build/signoff/plots
+PLOT_PYTHON ?= /usr/bin/python3
+plots: netlists layouts
+	signoff sim signoff/wurx.toml wake trip model --corner typ --samples 0 -j 3 --out $(PLOTS)/typ
+	signoff sim signoff/wurx.toml model --corner slow,fast -j 2 --out $(PLOTS)/corners
+	signoff sim signoff/wurx.toml storage --corner typ,fast --samples 0 -j 2 --out $(PLOTS)/storage
+	signoff sim signoff/wurx.toml detector_diff --corner typ --at pbranch=-45,-40,-35,-30,-25 -j 5 --out $(PLOTS)/detector
+	signoff sim signoff/wurx.toml rect_curve --corner typ --at prf=-15,-10,-5 -j 3 --out $(PLOTS)/rect
+	$(PLOT_PYTHON) model/plots.py $(PLOTS) doc/plots $(ANTENNA_IMBALANCE_DB)
+
 # CI
 test: netlists layouts unit signoff pending
 
@@ -109,7 +120,7 @@ sensitivity: netlists layouts
 # The wake threshold's error split among detector mismatch, decision offset, hysteresis and noise
 SPLIT := build/signoff/threshold_split
 threshold-split: netlists layouts
-	signoff sim signoff/wurx.toml detector_offset trip --corner typ --samples 50 -j 8 --out $(SPLIT)/samples
+	signoff sim signoff/wurx.toml detector_offset trip --corner typ --samples 50 -j 4 --out $(SPLIT)/samples
 	signoff sim signoff/wurx.toml model noise --corner typ -j 2 --out $(SPLIT)/typ
 	python3 model/study.py split $(SPLIT)/typ/spec/model/typ/model.json '$(SPLIT)/samples/spec/detector_offset/typ_sample_*/run.log' '$(SPLIT)/samples/spec/trip/typ_sample_*/post.log' $(SPLIT)/typ/spec/noise/typ/run.log
 

@@ -8,13 +8,13 @@ cres OUT VSS 2.11p
 .ends bank
 
 * BRANCH L-MATCH
-* Shunt C and series L into the detector input of the extracted core. Tuned for the largest
-* swing at the worst of the three corners, which gives 3.7 to 3.9 times the source's
-* open-circuit voltage at the detector gates in a small-signal run.
+* Shunt C and series L into the detector input of the extracted core with its fingers merged.
+* Tuned for the largest swing at the worst of the three corners, which gives 3.9 to 4.3 times
+* the source's open-circuit voltage at the detector gates in a small-signal run.
 .subckt match_branch IN OUT VSS
-cpar IN VSS 0.065p
-lser IN n1 21n
-rser n1 OUT 16.2 $ Q of 20 at 2.45 GHz
+cpar IN VSS 0.13p
+lser IN n1 24n
+rser n1 OUT 18.5 $ Q of 20 at 2.45 GHz
 .ends match_branch
 
 * WILKINSON DIVIDER

@@ -51,6 +51,9 @@ if reach < 0 or low < 0
   set failed
 end
 let top = vecmax(v(vstore))
+set wr_singlescale
+set wr_vecnames
+wrdata steps.txt v(vstore)
 set peak1 = $&top
 set floor1 = $&low
 echo "case -10 dBm and steps: reach $&reach s, peak $&top V, floor $&low V"

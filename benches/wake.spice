@@ -17,9 +17,10 @@ if (length(vstore_low) > 0) & (length(vstore_high) > 0)
   echo "vstore_max_v = $&vstore_high"
 end
 
-linearize v(wake) v(vstore)
+linearize v(wake) v(vstore) v(xdut.xactive.outa) v(xdut.xactive.outb)
 set wr_singlescale
 set wr_vecnames
 wrdata wake.txt v(wake) v(vstore)
+wrdata outputs.txt v(xdut.xactive.outa) v(xdut.xactive.outb)
 .endc
 .end

@@ -76,13 +76,21 @@ def sweep(paths, extra_db):
 
 
 # THRESHOLD SPLIT
-# The detector pair's own output offset, the decision offset of subtractor and comparator
-# (the trip bench takes the pair's offset out, since it measures from the difference at zero
-# test current), and the output noise, each as one sigma at the detector outputs.
+# The trip bench refers its trips to vd with no test current, so its offset holds the detector
+# pair's own output offset as well as the decision offset of subtractor and comparator. The two
+# come from different devices, so the decision part is taken out in quadrature.
+def decision_sigma(trip_sigma, detector_sigma):
+    if trip_sigma < detector_sigma:
+        raise ModelError(f"the trip offset sigma {trip_sigma:.4g} is below the detector's "
+                         f"{detector_sigma:.4g}")
+    return math.sqrt(trip_sigma ** 2 - detector_sigma ** 2)
+
+
 def split(model_path, detector_logs, trip_logs, noise_log):
     corner, detector, decision = load(model_path)
     detector_sigma = sample_sigma(sample_figures(detector_logs, "det_offset_mv")) / 1e3
-    trip_sigma = sample_sigma(sample_figures(trip_logs, "offset_mv")) / 1e3
+    trip_sigma = decision_sigma(sample_sigma(sample_figures(trip_logs, "offset_mv")) / 1e3,
+                                detector_sigma)
     with open(noise_log) as stream:
         noise_rms = spice.figure(stream.read(), "output_noise_uv", noise_log) / 1e6
     sigmas = {"detector mismatch": detector_sigma, "subtractor and comparator offset": trip_sigma,

@@ -152,6 +152,12 @@ class Study(unittest.TestCase):
         with self.assertRaises(ModelError):
             study.sample_sigma([1.0])
 
+    def test_decision_sigma(self):
+        self.assertAlmostEqual(study.decision_sigma(5.0, 3.0), 4.0, places=12)
+        self.assertAlmostEqual(study.decision_sigma(5.0, 4.0), 3.0, places=12)
+        with self.assertRaises(ModelError):
+            study.decision_sigma(3.0, 5.0)
+
     def test_sample_figures(self):
         values = study.sample_figures(os.path.join(CASES, "model_figures.log"), "bias_v")
         self.assertEqual(values, [0.15])

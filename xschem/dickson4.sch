@@ -4,18 +4,17 @@ K {}
 V {}
 S {}
 E {}
-T {Four-stage Dickson rectifier, NMOS diodes} -200 -560 0 0 0.4 0.4 {}
 C {iopin.sym} -180 -480 0 0 {name=p6 lab=RF}
 C {iopin.sym} -180 -450 0 0 {name=p7 lab=OUT}
 C {iopin.sym} -180 -420 0 0 {name=p8 lab=VSS}
-T {Pump caps 0.49 pF: 130 ohm at 2.45 GHz, small beside the diode.} 80 -480 0 0 0.2 0.2 {}
+T {pump caps 0.49 pF, 130 ohm at 2.45 GHz, small beside the diode} 80 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 160 -190 0 0 {name=C1 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.5u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 90 0 0 1 {name=l1 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 0 0 0 {name=M2 l=0.5u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 350 0 0 1 {name=l2 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 60 80 0 0 {name=l3 sig_type=std_logic lab=x1}
-T {stage 1} -60 -390 0 0 0.2 0.2 {}
+T {STAGE 1} -60 -390 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 330 160 0 0 {name=C2 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
 C {lab_pin.sym} 330 210 0 1 {name=l4 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 300 80 0 0 {name=l5 sig_type=std_logic lab=o1}
@@ -25,7 +24,7 @@ C {lab_pin.sym} 610 0 0 1 {name=l6 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=M4 l=0.5u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 870 0 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 580 80 0 0 {name=l8 sig_type=std_logic lab=x2}
-T {stage 2} 460 -390 0 0 0.2 0.2 {}
+T {STAGE 2} 460 -390 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 850 160 0 0 {name=C4 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
 C {lab_pin.sym} 850 210 0 1 {name=l9 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 820 80 0 0 {name=l10 sig_type=std_logic lab=o2}
@@ -35,7 +34,7 @@ C {lab_pin.sym} 1130 0 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=M6 l=0.5u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1390 0 0 1 {name=l12 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 1100 80 0 0 {name=l13 sig_type=std_logic lab=x3}
-T {stage 3} 980 -390 0 0 0.2 0.2 {}
+T {STAGE 3} 980 -390 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1370 160 0 0 {name=C6 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
 C {lab_pin.sym} 1370 210 0 1 {name=l14 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 1340 80 0 0 {name=l15 sig_type=std_logic lab=o3}
@@ -45,7 +44,7 @@ C {lab_pin.sym} 1650 0 0 1 {name=l16 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1820 0 0 0 {name=M8 l=0.5u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1910 0 0 1 {name=l17 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 1620 80 0 0 {name=l18 sig_type=std_logic lab=x4}
-T {stage 4} 1500 -390 0 0 0.2 0.2 {}
+T {STAGE 4} 1500 -390 0 0 0.2 0.2 {}
 C {lab_pin.sym} -100 -60 0 0 {name=l19 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1890 160 0 0 {name=C8 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 2270 160 0 0 {name=C9 model=cap_cmim w=82u l=82u m=1 spiceprefix=X}
@@ -54,9 +53,9 @@ C {lab_pin.sym} 2270 210 0 1 {name=l21 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2400 80 0 1 {name=l22 sig_type=std_logic lab=OUT}
 T {output decoupling 10.1 pF} 2290 220 0 0 0.2 0.2 {}
 C {lab_pin.sym} -100 -320 0 0 {name=l23 sig_type=std_logic lab=RF}
-T {NMOS diodes: LV NMOS conducts about ten times the current of LV PMOS at 0.3 V,} -100 300 0 0 0.2 0.2 {}
-T {and the body effect costs only half the current at 0.6 V source-to-bulk.} -100 320 0 0 0.2 0.2 {}
-T {W 20u L 0.5u: Rin near 3.5 kohm at -10 dBm; shorter L conducts less (halo).} -100 340 0 0 0.2 0.2 {}
+T {NMOS diodes, because LV NMOS conducts about ten times the current of LV PMOS at 0.3 V} -100 300 0 0 0.2 0.2 {}
+T {and the body effect costs only half the current at 0.6 V source to bulk} -100 320 0 0 0.2 0.2 {}
+T {W 20u L 0.5u sets Rin near 3.5 kohm at -10 dBm, and a shorter L conducts less because of the halo implants} -100 340 0 0 0.2 0.2 {}
 N 160 -320 160 -220 {}
 N 160 -160 160 -60 {}
 N -40 0 -20 0 {}

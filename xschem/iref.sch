@@ -57,14 +57,14 @@ C {lab_wire.sym} 1000 -10 0 0 {name=l25 sig_type=std_logic lab=vcn}
 C {lab_wire.sym} 1000 140 0 0 {name=l26 sig_type=std_logic lab=vgn}
 T {PMOS mirror W/L 4, weak inversion at 50 nA keeps
 the stack inside 1.08 V at ss and 0 C} -130 -375 0 1 0.2 0.2 {}
-T {cascodes with bulk on source (own n-well),
-no body effect, so vcp keeps headroom} -130 -235 0 1 0.2 0.2 {}
+T {cascodes with bulk on source (own n-well)
+have no body effect and leave vcp its headroom} -130 -235 0 1 0.2 0.2 {}
 T {W/L 4 against M1C W/L 0.1 lifts d2,
 so M2 stays saturated above src} -130 25 0 1 0.2 0.2 {}
-T {K = 8 (eight fingers of M1), bulk on VSS:
-I = Vt ln 8 / R1} -130 185 0 1 0.2 0.2 {}
+T {K = 8 (eight fingers of M1) and bulk on VSS
+give I = Vt ln 8 / R1} -130 185 0 1 0.2 0.2 {}
 T {rhigh 1.21 Mohm for 50 nA at typical} -130 345 0 1 0.2 0.2 {}
-T {matches M3C, so M4 sees the Vsd of M3} 520 -215 0 0 0.2 0.2 {}
+T {matches M3C to give M4 the Vsd of M3} 520 -215 0 0 0.2 0.2 {}
 T {narrow diode sets vcn about 0.2 V above vgn} 520 45 0 0 0.2 0.2 {}
 T {W/L 1, 16 um2, weak inversion at 50 nA} 520 205 0 0 0.2 0.2 {}
 T {IDET copies the M2 branch, cascoded
@@ -73,7 +73,7 @@ T {ISUB copies the M1 branch, and M6C
 gives M6 the Vds of M1} 1900 100 0 0 0.2 0.2 {}
 T {MS2 copies the core 1:1, so R2 pulls sense low
 until the core reaches a quarter of its current} 1160 -490 0 0 0.2 0.2 {}
-T {100 Mohm, 12 nA at 1.2 V: a leak would let a
+T {100 Mohm, 12 nA at 1.2 V. A leak would let a
 slow ramp start the core without MS1} 1230 -110 0 0 0.2 0.2 {}
 T {long and narrow to limit the start-up kick} 1560 -440 0 0 0.2 0.2 {}
 T {C1 holds sense low while VDD ramps,

@@ -82,14 +82,13 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -160 0 0 {name=M20 l=10u w=8u ng=1 m=1 model
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -40 0 0 {name=M19 l=160u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -160 0 0 {name=M22 l=10u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -40 0 0 {name=M21 l=160u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {Storage-node shunt regulator: Brokaw comparator, mirrors, stacked NMOS shunt, overvoltage clamp} -760 -1000 0 0 0.4 0.4 {}
 C {iopin.sym} -740 -920 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -740 -890 0 0 {name=p7 lab=SENSE}
 C {iopin.sym} -740 -860 0 0 {name=p8 lab=VSS}
 T {DIVIDER} -720 -300 0 0 0.3 0.3 {}
 C {lab_pin.sym} -560 -250 0 1 {name=l1 sig_type=std_logic lab=SENSE}
 C {lab_pin.sym} -560 70 0 1 {name=l2 sig_type=std_logic lab=VSS}
-T {divider 36.8M / 112.1M: trip 1.27 to 1.28 V at typical, 8 nA} -720 110 0 0 0.2 0.2 {}
+T {divider 36.8M / 112.1M for a trip of 1.27 to 1.28 V at typical, 8 nA} -720 110 0 0 0.2 0.2 {}
 T {BROKAW COMPARATOR} -100 -260 0 0 0.3 0.3 {}
 C {lab_pin.sym} -80 0 0 0 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 160 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
@@ -132,16 +131,16 @@ C {lab_pin.sym} 820 880 0 1 {name=l40 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 910 880 0 0 {name=l41 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1150 880 0 1 {name=l42 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} -400 -80 0 0 {name=l43 sig_type=std_logic lab=b}
-T {8 : 320 emitters on 8 and 32 instances: the kit draws 10% area sigma per instance whatever Nx, and ln 40 in place of ln 24 lowers the trip's gain from it} 100 990 0 0 0.2 0.2 {}
-T {selft=0: self-heating is nil at nA and stalls the operating point} 100 1010 0 0 0.2 0.2 {}
+T {8 against 320 emitters on 8 and 32 instances. The kit draws 10% area sigma per instance whatever Nx, and ln 40 in place of ln 24 lowers the trip's gain from it} 100 990 0 0 0.2 0.2 {}
+T {selft=0, because self-heating is nil at nA and stalls the operating point} 100 1010 0 0 0.2 0.2 {}
 T {unit side Q1 to Q8, large side Q9 to Q40} -100 -230 0 0 0.2 0.2 {}
 C {lab_pin.sym} -220 1170 0 1 {name=l44 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} -140 980 1 0 {name=l45 sig_type=std_logic lab=e2}
 C {lab_wire.sym} -220 1020 1 0 {name=l46 sig_type=std_logic lab=e}
 T {R3 8.1M sets I1 = I2 = Vt ln(40) / R3, 12 nA} -100 1060 0 0 0.2 0.2 {}
-T {R4 19.2M: flat trip from 27 to 70 C, which keeps the fast turn-on above 1.22 V} -200 1190 0 0 0.2 0.2 {}
+T {R4 19.2M gives a flat trip from 27 to 70 C, which keeps the fast turn-on above 1.22 V} -200 1190 0 0 0.2 0.2 {}
 T {PMOS MIRRORS} 460 -760 0 0 0.3 0.3 {}
-T {self-cascode PMOS mirrors: 2u/40u sets the current (80 um2 for matching), 8u/10u cascodes it} 460 -720 0 0 0.2 0.2 {}
+T {self-cascode PMOS mirrors, where 2u/40u sets the current (80 um2 for matching) and 8u/10u cascodes it} 460 -720 0 0 0.2 0.2 {}
 C {lab_pin.sym} 580 -610 0 1 {name=l47 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 540 -440 0 0 {name=l48 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 920 -610 0 1 {name=l49 sig_type=std_logic lab=VDD}
@@ -157,8 +156,8 @@ C {lab_wire.sym} 1640 -500 1 0 {name=l58 sig_type=std_logic lab=s4}
 C {lab_wire.sym} 580 -200 1 0 {name=l59 sig_type=std_logic lab=c1}
 C {lab_wire.sym} 1300 -150 1 0 {name=l60 sig_type=std_logic lab=c2}
 T {N1 MIRROR} 1820 -800 0 0 0.3 0.3 {}
-T {n1 diode of three pairs, three equal pairs sink from g: trip where I1 = I2, and a 1:1 copy in place of 1:3 lowers the trip's gain from mirror mismatch} 1820 -760 0 0 0.2 0.2 {}
-T {2u/160u lifts n1 from 0.07 to 0.11 V at ff and 70 C, so the diode stays saturated like the copies at g; its 320 um2 also halves their current mismatch} 1820 -740 0 0 0.2 0.2 {}
+T {n1 diode of three pairs, and three equal pairs sink from g. The trip lies where I1 = I2, and a 1:1 copy in place of 1:3 lowers the trip's gain from mirror mismatch} 1820 -760 0 0 0.2 0.2 {}
+T {2u/160u lifts n1 from 0.07 to 0.11 V at ff and 70 C, so the diode stays saturated like the copies at g. Its 320 um2 also halves their current mismatch} 1820 -740 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1960 -160 0 1 {name=l61 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 1920 -100 1 0 {name=l62 sig_type=std_logic lab=t1}
 C {lab_pin.sym} 1920 10 0 1 {name=l63 sig_type=std_logic lab=VSS}
@@ -183,11 +182,11 @@ C {lab_pin.sym} 3170 -220 0 1 {name=l80 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3210 -160 0 1 {name=l81 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 3170 -100 1 0 {name=l82 sig_type=std_logic lab=m}
 C {lab_pin.sym} 3170 10 0 1 {name=l83 sig_type=std_logic lab=VSS}
-T {stacked short shunt: 10 uA at g 0.5 V, 100 uA at 0.91 V; off-current follows W, not W/L} 2980 120 0 0 0.2 0.2 {}
+T {stacked short shunt, 10 uA at g 0.5 V and 100 uA at 0.91 V. The off-current follows W, not W/L} 2980 120 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3320 -410 0 1 {name=l84 sig_type=std_logic lab=VDD}
-T {34 pF from VDD: the shunt follows VDD above the slow path, 55 to 72 deg margin with the board capacitor} 3060 -600 0 0 0.2 0.2 {}
+T {34 pF from VDD lets the shunt follow VDD above the slow path, for 55 to 72 deg of margin with the board capacitor} 3060 -600 0 0 0.2 0.2 {}
 T {OVERVOLTAGE CLAMP} 3460 -900 0 0 0.3 0.3 {}
-T {six long PMOS diodes, bulk on source: kb falls at 2.6 V (fast) to 3.5 V (slow), and the stack draws under 3 nA at 1.32 V} 4260 -760 0 0 0.2 0.2 {}
+T {six long PMOS diodes, bulk on source. The node kb falls at 2.6 V (fast) to 3.5 V (slow), and the stack draws under 3 nA at 1.32 V} 4260 -760 0 0 0.2 0.2 {}
 C {lab_pin.sym} 4220 -690 0 1 {name=l85 sig_type=std_logic lab=VDD}
 C {lab_wire.sym} 4190 -590 0 0 {name=l86 sig_type=std_logic lab=z1}
 C {lab_wire.sym} 4190 -470 0 0 {name=l87 sig_type=std_logic lab=z2}
@@ -195,7 +194,7 @@ C {lab_wire.sym} 4190 -350 0 0 {name=l88 sig_type=std_logic lab=z3}
 C {lab_wire.sym} 4190 -230 0 0 {name=l89 sig_type=std_logic lab=z4}
 C {lab_wire.sym} 4190 -110 0 0 {name=l90 sig_type=std_logic lab=z5}
 C {lab_pin.sym} 4220 140 0 1 {name=l91 sig_type=std_logic lab=VSS}
-T {R5 8M: k2 stays near VSS up to 1.32 V at 70 C} 4300 80 0 0 0.2 0.2 {}
+T {R5 8M holds k2 near VSS up to 1.32 V at 70 C} 4300 80 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3840 -260 0 0 {name=l92 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 3880 -200 1 0 {name=l93 sig_type=std_logic lab=ks}
 C {lab_pin.sym} 3880 -90 0 1 {name=l94 sig_type=std_logic lab=VSS}
@@ -204,7 +203,7 @@ C {lab_pin.sym} 3880 -430 0 1 {name=l96 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3950 -380 0 1 {name=l97 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 3760 -320 0 0 {name=l98 sig_type=std_logic lab=kb}
 C {lab_pin.sym} 3540 -430 0 1 {name=l99 sig_type=std_logic lab=VDD}
-T {M29 pulls kb to VDD with no bias present; the stacked M42 and M44 keep its leakage low at 70 C} 3660 -560 0 0 0.2 0.2 {}
+T {M29 pulls kb to VDD with no bias present, and the stacked M42 and M44 keep its leakage low at 70 C} 3660 -560 0 0 0.2 0.2 {}
 T {M30 drives g up when kb falls, so the gate stays up where the mirrors starve it (from 3.7 V at fast)} 3460 -520 0 0 0.2 0.2 {}
 C {lab_wire.sym} 1100 -300 0 0 {name=l100 sig_type=std_logic lab=g}
 N -560 -250 -560 -230 {}
