@@ -8,13 +8,14 @@ cres OUT VSS 2.11p
 .ends bank
 
 * BRANCH L-MATCH
-* Shunt C and series L into the detector input of the extracted core with its fingers merged.
-* Tuned for the largest swing at the worst of the three corners, which gives 3.9 to 4.3 times
-* the source's open-circuit voltage at the detector gates in a small-signal run.
+* Shunt C and series L into the detector input of the extracted core. A small-signal run on the
+* merged extraction gives 2.9, 3.2 and 3.7 times the source's open-circuit voltage at the
+* detector gates at slow, typical and fast. At -30 dBm the swing at typical is 3.5 times, because
+* the gate capacitance grows over the cycle, so a tune for the small-signal peak loses swing.
 .subckt match_branch IN OUT VSS
-cpar IN VSS 0.13p
-lser IN n1 24n
-rser n1 OUT 18.5 $ Q of 20 at 2.45 GHz
+cpar IN VSS 0.065p
+lser IN n1 21n
+rser n1 OUT 16.2 $ Q of 20 at 2.45 GHz
 .ends match_branch
 
 * WILKINSON DIVIDER

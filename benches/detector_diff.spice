@@ -1,6 +1,6 @@
 WURX detector bench, output difference against the power on branch A
 .param pbranch=-30
-.param vbranch={2*sqrt(100*1e-3*pwr(10, pbranch/10))}
+.param vbranch={2*sqrt(0.1*10**(pbranch/10))}
 .include board.spice
 .include ../spice/wurx_active.spice
 

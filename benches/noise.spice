@@ -20,6 +20,10 @@ xmatchb qb rfb 0 match_branch
 * The charge tolerance is raised so that nodes with no RF on them stop cutting the step.
 .option chgtol=1e-12 trtol=15
 
+* ngspice has no noise analysis with KLU, which the project's options select, so this deck
+* goes back to its sparse solver.
+.option sparse
+
 vdd vdd 0 {vdd}
 xdut rfa rfb vdd wake 0 wurx_active
 vsoc soc 0 {vdd}
