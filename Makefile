@@ -7,7 +7,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1
 export PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists layouts layout-plots schematic-plots plots test unit signoff pending wake-starts common-corners harvest-0dbm offset-300 crossings bias noise sensitivity threshold-split
+.PHONY: all netlists layouts layout-plots schematic-plots plots test unit signoff pending wake-starts common-corners harvest-0dbm offset-300 crossings bias noise sensitivity threshold-split antenna-banks
 
 # MAIN JOB
 all: netlists layouts
@@ -111,8 +111,8 @@ crossings: netlists layouts
 	signoff sim signoff/extra/crossings.toml trip startup iref_loop shunt_dc shunt_loop rect --corner fast_low,slow_bcs,fast_wcs --samples 0 -j 2 --out build/signoff/crossings
 
 # The model at every corner, and the stronger branch's power at which WAKE sets against the
-# branch imbalance, with the antenna bench's imbalance as one more point
-ANTENNA_IMBALANCE_DB ?= 2
+# branch imbalance, with the antenna bench's imbalance (rf_imbalance_db at typ) as one more point
+ANTENNA_IMBALANCE_DB ?= 4.05
 sensitivity: netlists layouts
 	signoff sim signoff/wurx.toml model --corner typ,slow,fast -j 3 --out build/signoff/sensitivity
 	python3 model/study.py sensitivity $(foreach corner,typ slow fast,build/signoff/sensitivity/spec/model/$(corner)/model.json) --imbalance=$(ANTENNA_IMBALANCE_DB)
@@ -123,6 +123,10 @@ threshold-split: netlists layouts
 	signoff sim signoff/wurx.toml detector_offset trip --corner typ --samples 50 -j 4 --out $(SPLIT)/samples
 	signoff sim signoff/wurx.toml model noise --corner typ -j 2 --out $(SPLIT)/typ
 	python3 model/study.py split $(SPLIT)/typ/spec/model/typ/model.json '$(SPLIT)/samples/spec/detector_offset/typ_sample_*/run.log' '$(SPLIT)/samples/spec/trip/typ_sample_*/post.log' $(SPLIT)/typ/spec/noise/typ/run.log
+
+# Small-signal split and loss of the antenna bench's banks at every corner
+antenna-banks: netlists layouts
+	signoff sim signoff/wurx.toml antenna_banks --corner typ,slow,fast -j 3 --out build/signoff/antenna_banks
 
 # Detector current and gm/Id of each pair, on the schematic
 bias: netlists

@@ -7,6 +7,33 @@ rres n1 VSS 1.54
 cres OUT VSS 2.11p
 .ends bank
 
+* ANTENNA BENCH BANKS
+* One tank each, a 2 nH inductor of Q 20 coupled in and out by capacitors. In place, into
+* match_branch and the macro, A peaks at 2481 MHz on the identifier's carriers and B at 2406 MHz
+* on their mirror images, 37 MHz either side of the band centre (2441.75 MHz). Between 50 ohm
+* ports each bank loses about 10 dB at its own carriers.
+* The light input coupling keeps the loaded Q near the inductor's own, which sets the imbalance.
+* The output coupling is light too, because the macro's input capacitance pulls the tanks: both
+* peaks sit about 5 MHz higher at slow and 12 MHz lower at fast, and a strong drive pulls them
+* down as well.
+.subckt bank_a IN OUT VSS
+cin IN tank 0.15p
+lres tank n1 2n
+rres n1 VSS 1.557 $ Q of 20 at 2478.75 MHz
+cres tank VSS 1.693p
+cout tank OUT 0.25p
+rreturn OUT VSS 10k $ DC path for the match and RFA
+.ends bank_a
+
+.subckt bank_b IN OUT VSS
+cin IN tank 0.15p
+lres tank n1 2n
+rres n1 VSS 1.511 $ Q of 20 at 2404.75 MHz
+cres tank VSS 1.836p
+cout tank OUT 0.25p
+rreturn OUT VSS 10k $ DC path for the match and RFB
+.ends bank_b
+
 * BRANCH L-MATCH
 * Shunt C and series L into the detector input of the extracted core. A small-signal run on the
 * merged extraction gives 2.9, 3.2 and 3.7 times the source's open-circuit voltage at the

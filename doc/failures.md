@@ -128,3 +128,27 @@ The OUTB riser ended 0.15 um below its track over the loads, so that track's via
 
 ## CI ran past its 30 minutes
 After the shunt's reference was retuned, a clean-clone run took 46.2 minutes and 315.5 CPU minutes. The six whole-macro wake runs at 2.45 GHz took 194 of them, because every step evaluates the shunt's devices (about 40% of a step) and eight runs at a time stretch each run by about a third. Three attempts took 43 CPU minutes off: shorter rect and harvest runs from a swept probe, the probe taken out of those decks before the transient, and KLU in place of the default solver. The run after them took 38.7 minutes and 272.1 CPU minutes, so the cost stays open. The wake decks keep a reltol of 1e-4, because 1e-3 moved the typical set time by 3%.
+
+## The antenna banks were sized without the RFA wiring
+The first bank sizes came from small-signal runs on wurx_active, which lacks the 20 fF of RFA wiring that wurx adds. With it the L-match resonates lower, and its input at the mirror carriers changes from about 15 - j78 to 16 - j40 ohm. B's tank was pulled off its carriers, and the mirror image reached both detectors equally (0.07 dB apart). The banks are now sized on the whole macro.
+
+## Gear at 20 ps moved the bank tanks by 65 MHz
+The first antenna run used the wake bench's solver, Gear with a 20 ps step. WAKE never rose. The detector output difference was 11.8 mV at the end of the identifier window and 10.5 mV with the mirror image on, where the small-signal run had B 2.6 dB ahead of A on the mirror image. A 2 nH tank of Q 20 tuned to 2.44 GHz peaks near 2.375 GHz under Gear at 20 ps and near 2.42 GHz under the trapezoidal rule at 20 ps, so in that run the mirror carriers fell into A's passband. The antenna deck now integrates with the trapezoidal rule at 10 ps. On a 0.4 us slice this agrees with Gear at 5 ps within 0.5% on the branch RF and 0.01 mV on the output difference, and takes 1.27 times as long as Gear at 20 ps. The wake benches keep Gear at 20 ps, because their broad bank and L-match moved the gate swing by 6% or less.
+
+## The detectors' drive pulled the first banks
+The first banks coupled 0.4 pF from the tank into the L-match. In the converged transient the mirror image put B only 0.9 dB ahead of A, against 2.6 dB small-signal, because the detector input capacitance grows under drive and pulls both tanks down. In the small-signal model 10 fF more at RFA moved the tanks 15 MHz and left 1.7 dB, and 20 fF left 0.2 dB. The banks now couple 0.15 pF in and 0.25 pF out, which keeps 1.4 dB on the mirror image small-signal at the fast corner. The antenna is now driven at -12 dBm in place of -15 dBm, and the typical antenna run (`signoff sim signoff/wurx.toml antenna --corner typ`) ends the identifier window at 23.6 mV, twice the rising trip.
+
+## The Bessel law overstated the detector at fast
+The first model stepped the gate by n vt ln I0(a / n vt), with n from the detector's current slope at its bias. It gave 25.1 mV at typical against the transistors' 23.9 mV, but 28.0 mV at fast against 21.6 mV (30% high), because at the crest of a 74 mV swing the detectors leave weak inversion and n rises from 1.46 at the bias to 1.8 at 50 mV above it. The model now takes the mean of the detector's measured static current over the RF cycle, which is the Bessel law wherever the current is exponential. A gate sweep below 0 V lost convergence at slow, so the curve starts at 0 V and the model carries it below as an exponential. Sweeping the load after the gate sweep in the same run also failed at slow, and the load sweep now starts from a reset.
+
+## The noise bench stopped with KLU
+ngspice has no noise analysis with KLU, so once the project's options selected it the noise bench ended in an error at its .noise line. The deck now selects the sparse solver itself.
+
+## A small-signal tune of the branch match lost swing at fast
+On the merged extraction a sweep of the match in small-signal runs put the worst corner's peak at 24 nH and 0.13 pF, with 3.9 to 4.3 times the source voltage at the gates, against 2.9 to 3.7 with 21 nH. At -30 dBm the transistors then gave 29.5 and 34.0 mV at typical and slow, but 18.1 mV at fast, below the 21.6 mV of the 21 nH match, because the gate capacitance grows over a large swing and moves the tank away from a tune that sits above the small-signal peak. The slow set time went from 2.91 to 3.20 us, which was not traced further, and -35 dBm still did not wake at typical. This was the first attempt at the -35 dBm stretch rows, and the match stays at 21 nH.
+
+## The rectifier's efficiency stayed under 20%
+Three attempts were made at the stretch row and none is in the design. Into 70 to 130 kohm the rectifier gives 19.0, 15.9 and 23.2% at typical, slow and fast. At slow into 120 kohm its input is 4.6 kohm in parallel with 175 fF, an input Q of 12 against the inductor's 20, so the 22 nH harvester match delivers 58% of the available power and the diodes turn 27% of that into DC.
+- The best load found over 100 to 250 kohm with a Norton fit gave 19.1, 15.9 and 23.3%, because the efficiency changes by under 1% between 100 and 130 kohm.
+- Single runs at slow with the match retuned to 23.5 nH, and with diodes of L 0.3 um or W 14 um, gave 17.2 to 17.5%. Isolated NMOS diodes with the bulk on their own source raised the input capacitance to 195 to 280 fF and gave no gain at slow.
+- The kit's Schottky diodes (schottky_nbl1) from the pumped to the held nodes, with the match retuned to 28 nH, gave 29.9, 26.9 and 34.0% and kept row 5 and the harvest rows. The specification asks for diode-connected sg13_lv MOS, the kit gives the diode no voltage rating, and its model was fitted at DC, so this rectifier is not taken.

@@ -1,0 +1,157 @@
+# WURX datasheet
+
+WURX is a battery-free 2.45 GHz wake-up receiver macro on IHP SG13G2. It asserts WAKE while a multicarrier identifier arrives on branch A rather than on branch B, and it draws its supply from a storage node that its own RF rectifier fills.
+
+- A four-stage Dickson rectifier of diode-connected sg13_lv NMOS (dickson4) fills VSTORE from the harvester port. A shunt regulator (vlimit) holds the settled node under 1.32 V while the harvester has power to spare.
+- Each branch has a subthreshold NMOS square-law detector with a diode-connected PMOS load and a cap_cmim filter (envdet_pair). Their output difference rises with the power on A and falls with the power on B.
+- A subthreshold PMOS pair (subtractor) takes the difference, and a current comparator with a ratio latch (schmitt) turns it into WAKE with hysteresis.
+- A beta multiplier on rhigh with a start-up branch (iref) biases the active part.
+
+The detector pair and the subtractor pair form the drawn core. Every device is a device of the kit, and the board parts are bench models.
+
+```
+            board (bench models)                       macro wurx
+ harvester  50R -- L-match ------------------ RFH --> [dickson4] ---+--> VSTORE --- Cstore (board)
+                                                                    +--- [vlimit] shunt, Kelvin sense
+ branch A   50R -- bank -- L-match ---------- RFA --> [envdet_pair] OUTA --> [subtractor] --> [schmitt] --> WAKE
+ branch B   50R -- bank -- L-match ---------- RFB -->      |        OUTB -->      |               |
+ antenna    50R -- divider --> A and B ports                    +------- [iref] ------+---------------+
+```
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| RFH | in | harvester RF, after the board L-match |
+| RFA, RFB | in | branch RF, after each board L-match, AC-coupled on chip |
+| VSTORE | supply | storage node, rectifier output and active supply |
+| WAKE | out | decision in the VSTORE domain, high while the identifier is on A |
+| VSS | ground | substrate and return |
+
+## Absolute maximum ratings
+
+ABSMAX
+
+## Operating conditions
+
+| parameter | min | max | unit |
+|---|---|---|---|
+| VSTORE, active supply | 1.08 | 1.32 | V |
+| temperature | 0 | 70 | C |
+| harvester power at RFH's board match, to hold VSTORE | -10 | | dBm |
+| branch power at each branch port, for row 1 | -30 | | dBm |
+| storage capacitor on VSTORE | 100 | | nF |
+
+Branch power is referred to the branch port, the output arm of the board's divider. The antenna bench shows what the board's banks ask of the antenna (see below).
+
+## Electrical characteristics
+
+Each figure names its corner, its source and its run. The corners are tt, 1.20 V, 27 C (typ), ss, 1.08 V, 0 C with wcs passives (slow), and ff, 1.32 V, 70 C with bcs passives (fast). "Extracted" is the extracted core with the fingers of each device merged, "schematic" the schematic with estimated wire loads, and "model" the behavioural model in model/.
+
+| parameter | condition | typ | slow | fast | limit | source | run |
+|---|---|---|---|---|---|---|---|
+| WAKE set after A steps on | -30 dBm, VSTORE precharged, -10 dBm on RFH | 2.19 us | 2.91 us | 1.87 us | 4 us or less | extracted | R9 |
+| WAKE clear after the swap to B | as above | 1.67 us | 2.43 us | 1.03 us | 4 us or less | extracted | R9 |
+| decision offset sigma | 50 samples at typ | 1.36 mV | | | 2.5 mV or less | extracted | R9 |
+| decision offset sigma | 300 samples at typ | 1.25 mV | | | 2.5 mV or less | extracted | R2 |
+| hysteresis at the detector outputs | | 6.40 mV | 5.85 mV | 5.56 mV | 4 to 10 mV | extracted | R9 |
+| falling trip above zero signal | | 5.02 mV | 4.44 mV | 7.29 mV | 0 mV or more | extracted | R9 |
+| falling trip, lowest of 300 samples | | 1.84 mV | | | 0 mV or more | extracted | R2 |
+| current with no RF | 1.2 V, 27 C, whole macro | 1.24 uA | | | 1.6 uA or less | extracted | R9 |
+| rectifier output into 240 kohm | -10 dBm, shunt in place | 1.278 V | 1.266 V | 1.293 V | 1.2 V or more | schematic | R9 |
+| rectifier efficiency, best of 70 to 130 kohm | -10 dBm | 19.0% | 15.9% | 23.2% | 20% or more (stretch, unmet) | schematic | R9 |
+| reference start-up after a 10 us ramp | | 23.5 us | 27.1 us | 17.8 us | 50 us or less | schematic | R9 |
+| shunt turn-on voltage | 50 nA above quiescent | 1.270 V | 1.283 V | 1.225 V | 1.22 V or more | schematic | R9 |
+| shunt full-current voltage | the 0 dBm surplus | 1.277 V | 1.290 V | 1.276 V | 1.32 V or less | schematic | R9 |
+| shunt loop phase margin | with the board capacitor | 65.8 deg | 72.5 deg | 54.9 deg | 45 deg or more | schematic | R9 |
+| storage voltage harvesting | -10 dBm, 1 nF | 1.280 V | 1.294 V | 1.274 V | 1.32 V or less | extracted | R9 |
+| storage voltage harvesting | 0 dBm, 1 nF | 1.282 V | 1.294 V | 1.282 V | 1.32 V or less | extracted | R8 |
+| storage peak, charges and power steps | 100 nF | no value | no value | 1.547 V | 1.32 V or less (unmet) | extracted | R9 |
+| storage floor after first reaching 1.2 V | 100 nF | no value | no value | 1.029 V | 1.08 V or more (unmet) | extracted | R9 |
+| detector output difference | -30 dBm on A, B silent | 23.9 mV | 23.5 mV | 21.6 mV | | extracted | R10 |
+| the same, from the model | | 21.2 mV | 20.1 mV | 22.4 mV | | model | R10 |
+| model against transistors | | 11.7% | 14.6% | 3.9% | 20% or less | model | R10 |
+| wake threshold, one branch | | -33.1 dBm | -33.4 dBm | -32.8 dBm | | model | R10 |
+| wake at -35 dBm | | no wake | no wake | no wake | 4 us or less (stretch, unmet) | extracted | R9 |
+| input-referred noise, an estimate from .noise | | -54.2 dBm | | | | extracted | R11 |
+
+The model reads 12 to 15% low at typ and slow, so the transistors' threshold lies about 0.5 dB below the model's there.
+
+### Sensitivity against branch imbalance
+
+The stronger branch's power at which WAKE sets, when the weaker branch carries the same identifier a given number of dB lower (model, R10). The weaker branch's output subtracts from the stronger one's, so a small imbalance asks for much more power.
+
+| imbalance (dB) | typ | slow | fast |
+|---|---|---|---|
+| 1 | -21.5 dBm | -21.8 dBm | -21.3 dBm |
+| 2 | -26.7 dBm | -27.0 dBm | -26.4 dBm |
+| 3 | -28.9 dBm | -29.2 dBm | -28.6 dBm |
+| 4 | -30.1 dBm | -30.4 dBm | -29.8 dBm |
+| 6 | -31.5 dBm | -31.7 dBm | -31.2 dBm |
+| 8 | -32.1 dBm | -32.4 dBm | -31.8 dBm |
+| 10 | -32.5 dBm | -32.8 dBm | -32.2 dBm |
+| one branch only | -33.1 dBm | -33.4 dBm | -32.8 dBm |
+
+### Wake-threshold error
+
+The split of the one-branch wake threshold at typ, -33.1 dBm, among its sources (model, with the sigmas from 50 samples of the detector offset and trip benches and the output noise of the noise bench, R11). Each random source moves the rising trip by its own sigma, and hysteresis by half its width, from the centre of the two trips.
+
+| source | at the detector outputs | threshold shift |
+|---|---|---|
+| hysteresis, half of 6.41 mV | 3.20 mV | 1.57 dB |
+| detector mismatch, one sigma | 0.93 mV | 0.38 dB |
+| subtractor and comparator offset, one sigma | 0.99 mV | 0.41 dB |
+| noise, one sigma (an estimate from .noise) | 0.11 mV | 0.05 dB |
+| the random sources together, one sigma | 1.37 mV | 0.55 dB |
+
+The trip bench refers its trips to the output difference with no test current, so its offset (1.36 mV) holds the detector pair's own offset. The decision part is that offset less the detector's 0.93 mV in quadrature. Gain mismatch between the detectors is not in the split.
+
+### Through the antenna
+
+ANTENNA
+
+## Typical curves
+
+All at typ, from `make plots` (R12), except where a curve names its corners.
+
+![WAKE and the detector outputs through the wake bench](plots/wake.png)
+
+![Detector output difference against branch power, transistors and model](plots/detector.png)
+
+![Trip curve with its hysteresis](plots/trip.png)
+
+![Rectifier output against load and harvester power](plots/rectifier.png)
+
+![Storage node through a power step, typ and fast](plots/storage.png)
+
+![Sensitivity against branch imbalance, model at three corners](plots/sensitivity.png)
+
+## Drawn core
+
+envdet_pair and subtractor are drawn in Magic as common-centroid arrays with dummies at both ends, and pass DRC and LVS in their own configurations (R9).
+
+| cell | schematic | layout |
+|---|---|---|
+| envdet_pair | ![envdet_pair schematic](plots/envdet_pair_schematic.png) | ![envdet_pair layout](plots/envdet_pair_layout.png) |
+| subtractor | ![subtractor schematic](plots/subtractor_schematic.png) | ![subtractor layout](plots/subtractor_layout.png) |
+
+The detector pair, the PMOS loads and the replica form one array, and the subtractor pair and its self-cascode loads another. The routes between the blocks are not drawn, and the benches carry estimated wire loads of 8 to 20 fF for them.
+
+## Integration notes
+
+- WAKE is a CMOS output in the VSTORE domain, rated for one sg13g2_buf_1 input and 50 fF. The benches run that buffer from its own supply at the corner's voltage, so its current is not the macro's.
+- The board needs, per branch, a bank and an L-match of a shunt 65 fF and a series 21 nH (Q of 20 or better), and for the harvester a series 22 nH. The branch match is tuned on the extracted core's input, and a tune for its small-signal peak loses swing at -30 dBm, because the detector gate's capacitance grows over the cycle.
+- VSTORE needs 100 nF of ceramic capacitance on the board, close to the macro. The shunt's loop is compensated for it, and the storage rows are run with it.
+- The storage node must be precharged, or filled by the harvester, to 1.08 V or more before WAKE is valid. The reference starts within 50 us of a 10 us ramp.
+- The shunt does not yet limit a fast charge, so a charge from 0 V at 0 dBm can peak at 1.55 V at fast, and a step from 0 back to -10 dBm can pull VSTORE to 1.03 V (R9). Until that is mended, the harvester power should be kept at -10 dBm or lower, or the storage capacitor made larger.
+
+## Runs
+
+| run | what was run | commit |
+|---|---|---|
+| R2 | `make offset-300` | f8f0cf9 |
+| R8 | `make harvest-0dbm` | 2864b24 |
+| R9 | `bash .ci/run` in a clean clone, empty HOME | dd92835 |
+| R10 | `make sensitivity` | e27eaac |
+| R11 | `make threshold-split`, which also ran the noise bench | e27eaac |
+| R12 | `make plots` | e27eaac |
