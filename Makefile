@@ -7,7 +7,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1
 export PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists layouts layout-plots schematic-plots plots test unit signoff pending wake-starts common-corners harvest-0dbm offset-300 crossings bias noise sensitivity threshold-split antenna-banks
+.PHONY: all netlists layouts layout-plots schematic-plots plots test unit signoff pending wake-starts common-corners harvest-0dbm offset-300 crossings bias noise sensitivity threshold-split antenna-banks absmax
 
 # MAIN JOB
 all: netlists layouts
@@ -66,7 +66,8 @@ PLOT_PYTHON ?= /usr/bin/python3
 plots: netlists layouts
 	signoff sim signoff/wurx.toml wake trip model --corner typ --samples 0 -j 3 --out $(PLOTS)/typ
 	signoff sim signoff/wurx.toml model --corner slow,fast -j 2 --out $(PLOTS)/corners
-	signoff sim signoff/wurx.toml storage --corner typ,fast --samples 0 -j 2 --out $(PLOTS)/storage
+	# The storage rows are open, so this call exits non-zero, and the plot script checks its files.
+	-signoff sim signoff/wurx.toml storage --corner typ,fast --samples 0 -j 2 --out $(PLOTS)/storage
 	signoff sim signoff/wurx.toml detector_diff --corner typ --at pbranch=-45,-40,-35,-30,-25 -j 5 --out $(PLOTS)/detector
 	signoff sim signoff/wurx.toml rect_curve --corner typ --at prf=-15,-10,-5 -j 3 --out $(PLOTS)/rect
 	$(PLOT_PYTHON) model/plots.py $(PLOTS) doc/plots $(ANTENNA_IMBALANCE_DB)
@@ -101,6 +102,16 @@ common-corners: netlists layouts
 
 harvest-0dbm: netlists layouts
 	signoff sim signoff/wurx.toml harvest --corner typ,slow,fast --at prf=0 -j 3 --out build/signoff/harvest_0dbm
+
+# Absolute maximum input powers, the harvester against a storage node held at 1.5 V and a tone on branch A.
+# The held deck has no supply, so signoff takes its corners one call at a time. The fast corner
+# passes the rating below 0 dBm on the branch and gets one lower point.
+absmax: netlists layouts
+	for corner in typ slow fast; do \
+		signoff sim signoff/wurx.toml harvest_stress --corner $$corner --out build/signoff/absmax/harvest_$$corner || exit 1; \
+	done
+	signoff sim signoff/wurx.toml branch_stress --corner typ,slow,fast --at pbranch=0,5,10 -j 2 --out build/signoff/absmax/branch
+	signoff sim signoff/wurx.toml branch_stress --corner fast --at pbranch=-5 --out build/signoff/absmax/branch_fast
 
 # The offset over 300 samples, for a sigma with a 4% standard error
 offset-300: netlists layouts

@@ -121,8 +121,8 @@ Review of the first whole circuit and of the changed plan
    * - 19
      - Q-20 banks inside the band give about 2 dB of imbalance at 10 to 12 dB of loss, so the antenna bench at -27 dBm sees 1 to 2 mV of detector output difference.
      - moderate
-     - Planned: the antenna bench runs at about -15 dBm at the antenna, stated in the deck, and the imbalance sweep starts at 1 dB.
-     - Planned: the antenna bench and the model's imbalance sweep, which come with the behavioural model.
+     - The antenna bench runs at -12 dBm at the antenna, stated in the deck, because lighter bank coupling (the detectors' drive pulled the tanks) cost about 1 dB more loss. Its banks give 4.05 dB of imbalance in the transient. The imbalance sweep starts at 1 dB.
+     - Rows ``antenna_wake_set`` and ``antenna_wake_clear`` at typical in CI (2.17 and 2.61 us), and ``make sensitivity``, whose sweep from 1 to 10 dB holds the antenna bench's 4.05 dB as one more point.
 
 Cases from the second reading of the plan
 -----------------------------------------

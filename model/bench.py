@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""The model bench: characterise the blocks at the corner, then hold the model to a -30 dBm run."""
-
 import json
 import os
 import subprocess

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""The datasheet's curves, from the runs that the plots target leaves in build/signoff/plots."""
-
 import glob
 import os
 import sys

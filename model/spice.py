@@ -1,5 +1,3 @@
-"""Running ngspice and reading what it wrote."""
-
 import math
 import os
 import re

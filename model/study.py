@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Sensitivity against branch imbalance and the split of the wake-threshold error."""
-
 import glob
 import json
 import math

@@ -1,5 +1,3 @@
-"""Behavioural model of the WURX decision path."""
-
 import math
 
 BOLTZMANN = 1.380649e-23

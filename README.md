@@ -27,7 +27,7 @@ WAKE is low with no identifier and with equal tones on both branches. It rises w
 
 ## Results
 
-Rows 1 and 2 and every other bench that holds the detector pair or the subtractor run on the extracted core: Magic's extraction of each drawn cell (capacitance only), with the fingers of each device merged. Everything else is the schematic with estimated wire loads, and nothing is from the model yet. The source column says which. A row marked open is on the pending list, and the runs are named below the table.
+Rows 1 and 2 and every other bench that holds the detector pair or the subtractor run on the extracted core: Magic's extraction of each drawn cell (capacitance only), with the fingers of each device merged. Everything else is the schematic with estimated wire loads, or the behavioural model in model/. The source column says which. A row marked open is on the pending list, and the runs are named below the table.
 
 | row | limit | typ | slow | fast | source | run |
 |---|---|---|---|---|---|---|
@@ -65,10 +65,15 @@ Rows 1 and 2 and every other bench that holds the detector pair or the subtracto
 | storage floor after first reaching 1.2 V | 1.08 V or more | no value, open | no value, open | 1.029 V, open | extracted core | R9 |
 | storage peak and floor, 50 samples at fast | as above | 1.527 to 1.572 V and 1.011 to 1.057 V, open | | | extracted core | R9 |
 | storage voltage after a start from 5 V at 0 dBm | 1.08 to 1.32 V | 1.281 V | 1.285 V | 1.280 V | extracted core | R9 |
-| 7. model against transistors | 20% or less | open, no model yet | | | | |
+| detector output difference, -30 dBm on A | printed | 23.9 mV | 23.5 mV | 21.6 mV | extracted core | R10 |
+| the same from the model | printed | 21.2 mV | 20.1 mV | 22.4 mV | model | R10 |
+| 7. model against transistors | 20% or less | 11.7% | 14.6% | 3.9% | model | R10 |
+| wake threshold, one branch | printed | -33.1 dBm | -33.4 dBm | -32.8 dBm | model | R10 |
+| antenna bench, WAKE set (identifier at -12 dBm) | 4 us or less (project row) | 2.17 us | | | extracted core | R14 |
+| antenna bench, WAKE clear (mirror image) | 4 us or less (project row) | 2.61 us | | | extracted core | R14 |
 | stretch: wake at -35 dBm | 4 us or less | WAKE never rises | same | same | extracted core | R9 |
 | stretch: rectifier efficiency at -10 dBm | 20% or more | 19.0% | 15.9% | 23.2% | schematic | R9 |
-| input-referred noise (an estimate from .noise) | binds nothing | -54.2 dBm | | | extracted core | R7 |
+| input-referred noise (an estimate from .noise) | binds nothing | -54.2 dBm | | | extracted core | R7, R11 |
 
 - R2: `make offset-300` on the sources of commit f8f0cf9, 2026-12-23. The offset's mean is 8.29 mV, the intended centre of the trips. The trip bench holds no part that has changed since.
 - R3: `make bias` on the sources of commit 99a651a.
@@ -78,6 +83,11 @@ Rows 1 and 2 and every other bench that holds the detector pair or the subtracto
 - R7: `make noise` on the sources of commit 2864b24. The detector output difference was 2.95 mV at -40 dBm on one branch, and the output noise from 10 Hz to 100 MHz 112 uV rms. The estimate is the branch power whose square-law output equals that noise.
 - R8: `make harvest-0dbm` on the sources of commit 2864b24. The bulk voltages bind nothing, because a junction to the VSS bulk is not what the 1.5 V rating covers.
 - R9: `bash .ci/run` in a clean clone of commit dd92835 with an empty HOME and ../shared beside it, 2026-12-23. It ended SIGNOFF OPEN with exit 0, with every failing item on the pending list, and both drawn cells ended SIGNOFF PASS.
+- R10: `make sensitivity` on commit e27eaac, the model bench at every corner and the sweep against branch imbalance, which the datasheet gives.
+- R11: `make threshold-split` on commit e27eaac, 50 samples of the detector offset and trip benches, the model and the noise bench at typical, and the split of the wake threshold's error, which the datasheet gives. The noise figures equal R7's.
+- R12: the steps of `make plots` on commit e27eaac, the runs behind doc/plots/. Its storage step exits non-zero on the open storage rows, so the detector, rectifier and plot steps were run after it with the target's own commands, and the target now goes on past that step. The transistors give 0.93, 2.96, 8.76, 23.9 and 57.3 mV of detector output difference at -45, -40, -35, -30 and -25 dBm on one branch, so their one-branch threshold lies near -33.7 dBm, against the model's -33.1 dBm.
+- R13: `make absmax` on the circuits of commit 5999c49 with the stress benches as committed, whose fast branch run at -5 dBm was first run on its own. The datasheet gives the ratings.
+- R14: `signoff sim signoff/wurx.toml antenna --corner typ` and the antenna_banks bench at every corner, on the circuits of commit 5999c49 with the antenna bench as committed in 94e0891.
 - The shunt's trip sigma is the sample standard deviation of the 50 on_v and full_v figures that R9 printed for shunt_on_mismatch and shunt_full_mismatch, read from its run logs.
 
 At typical the detectors carry 150 nA each (103 nA at slow, 265 nA at fast), and gm/Id is 28.5 for the detector, 27.8 for its load, 30.9 for the subtractor pair, 28.4 for the subtractor load, 28.8 for the comparator input and 31.3 per volt for the comparator ratio device (`make bias`, on the schematic, R3).
@@ -108,6 +118,7 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 |---|---|---|---|
 | startup_open | the start-up injector's drain left off vcn in iref | row 6 | caught: the slow corner settles in 154 us |
 | pair_gate_side | one gate of each A unit of the subtractor pair taken from the INB track | LVS of the drawn subtractor | caught: LVS fails |
+| latch_sizes_swapped | the comparator latch's diode and cross-coupled devices drawn with each other's sizes, so the ratio is 17/19 | row 3, the hysteresis, a figure of the model | caught before CI: 0.02 to 0.11 mV at the three corners |
 | rect_cut_short | the rect run ended at 0.6 us, before its averaging windows end | row 5 | a miss, on the pending list: signoff counts the cut-short run as an error, not as a failing value |
 
 ### CI cost
@@ -139,18 +150,19 @@ With the last two the harvest runs went from 31.3 to 19.2 minutes and the rect r
 
 ## Where the design stands
 
-- Every block is transistors of the kit. envdet_pair and subtractor are drawn in Magic as common-centroid arrays with dummies, pass DRC and LVS in their own configurations, and the whole-macro benches take their extraction. The behavioural model, its fault and the datasheet are not built yet.
-- WAKE meets row 1 at every corner on the extracted core, with at least 1.1 us in hand at slow. The branch L-match was retuned on the extracted core, whose detector input resonates at a lower inductance than the schematic's.
+- Every block is transistors of the kit. envdet_pair and subtractor are drawn in Magic as common-centroid arrays with dummies, pass DRC and LVS in their own configurations, and the whole-macro benches take their extraction.
+- The behavioural model in model/ takes the detector's static curve, its gate swing from a small-signal run, the trips from the trip bench and the current from the operating point at each corner, and meets row 7 at every corner. It puts the one-branch wake threshold at -32.8 to -33.4 dBm. doc/datasheet.md holds the datasheet.
+- WAKE meets row 1 at every corner on the extracted core, with at least 1.1 us in hand at slow. A branch match tuned to the small-signal peak of the extracted core's input (24 nH) lost output difference at fast, because the gate capacitance grows over a large swing, so the match stays at 21 nH.
 - The replica now runs at the detectors' drain voltage, so the detectors carry the 150 nA that their ratio sets. The comparator's ratio is 19/17, which centres the hysteresis at 6.4 mV, and every one of 300 samples lies inside 4.4 to 8.7 mV.
 - The shunt has no operating point with itself off any more. A clamp holds its gate up where the mirrors starve it (from 3.7 V at fast), and it sinks at least 174 uA from 1.32 to 5 V at every corner and crossing. Its reference copies I2 1:1 against an 8:320 emitter ratio, so the trip sigma over 50 samples is 10.1 mV, and the trip holds 1.22 to 1.32 V at every corner, at every crossing and in every one of 50 samples.
-- The shunt still has no large-signal path, so the storage rows are open. A charge from 0 V at 0 dBm peaks at 1.547 V at fast, a step from 0 back to -10 dBm pulls VSTORE to 1.029 V, and at typical and slow the charges at -6 and 0 dBm never reach the 1.2 V that the rows count from. Three attempts at a source and sink path are recorded with the design failures, and the rows stay open until the rest of the specification is built.
+- The shunt still has no large-signal path, so the storage rows are open. The step from -10 to 0 dBm after a charge peaks at 1.547 V at fast and 1.590 V at typical (R12), a step from 0 back to -10 dBm pulls VSTORE to 1.029 V, and at typical and slow the charges at -6 and 0 dBm never reach the 1.2 V that the rows count from. Three attempts at a source and sink path are recorded with the design failures, and the rows stay open until the rest of the specification is built.
 - The estimated wire loads of spice/wurx_active.spice stand for the routes between the blocks, which no drawn cell covers yet, so they stay.
 
 ## Use
 
 `make` netlists the leaf cells, draws the two core cells and runs the typical wake bench through `signoff sim`, then prints its table. `make test` is the check that CI runs: it netlists, draws and extracts, runs the tests of the project's own scripts, runs `signoff run` on every configuration in signoff/, and prints signoff/pending.
 
-The project needs these tools on the machine: xschem, ngspice, Magic, Netgen, KLayout, tclsh, make, and the sign-off command `signoff`, which judges every row against the locked limits. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failing item on the pending list in signoff/pending, which CI prints.
+The project needs these tools on the machine: xschem, ngspice, Magic, Netgen, KLayout, tclsh, make, python3 (the model, standard library only), Debian's python3-matplotlib and librsvg2-bin for the plots, and the sign-off command `signoff`, which judges every row against the locked limits. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failing item on the pending list in signoff/pending, which CI prints.
 
 Longer runs are make targets outside CI, and their results are in the tables above:
 
@@ -163,6 +175,11 @@ Longer runs are make targets outside CI, and their results are in the tables abo
 | crossings | each block's shortest bench at the crossings of the operating range (signoff/extra/crossings.toml) |
 | bias | detector current and gm/Id of each pair, on the schematic |
 | noise | the input-referred noise estimate |
+| sensitivity | the model bench at every corner, and the wake threshold against branch imbalance |
+| threshold-split | the split of the wake threshold's error among detector mismatch, decision offset, hysteresis and noise |
+| antenna-banks | the small-signal split and loss of the antenna bench's banks at every corner |
+| plots | the datasheet's curves in doc/plots/ (generated, committed) |
+| schematic-plots | doc/plots/*_schematic.png from the leaf schematics, with xschem and rsvg-convert (generated, committed) |
 | layout-plots | doc/plots/*_layout.png from the drawn cells, with KLayout (generated, committed) |
 
 ## Layout of the repository
@@ -174,5 +191,6 @@ Longer runs are make targets outside CI, and their results are in the tables abo
 | layout/ | Magic scripts of the drawn cells, the finger merge of their extraction, and the picture script |
 | benches/ | ngspice decks, one bench a file, board.spice with the board models, and the measurement scripts |
 | signoff/ | the configurations, the copy of the locked limits, and the pending list; extra/ holds the crossings, which CI does not run |
+| model/ | the behavioural model, its bench, the imbalance and threshold studies, and the plot script |
 | tests/ | tests of the project's scripts, their inputs in cases/, planted faults in faults/ |
-| doc/ | design review record, design failures and plots/ |
+| doc/ | datasheet, design review record, design failures and plots/ |

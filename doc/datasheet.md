@@ -30,7 +30,16 @@ The detector pair and the subtractor pair form the drawn core. Every device is a
 
 ## Absolute maximum ratings
 
-ABSMAX
+The kit rates every sg13_lv device at 1.5 V across each pair of terminals. The powers below are where the first such pair of some device reaches 1.5 V at the worst corner, from `make absmax` (R13), interpolated linearly in dB between the runs.
+
+| parameter | max | binding device and corner | source | run |
+|---|---|---|---|---|
+| power on RFA or RFB, at the branch port | -1.6 dBm | gate to drain of the detector at its gate's negative peak, fast | extracted | R13 |
+| power on RFH, at the harvester port | +6 dBm | a pump capacitor of dickson4 (RF to a pump node) at +6.3 dBm, fast | schematic | R13 |
+| VSTORE | 1.5 V | every shunt and active-part device sits across it | | |
+
+- The branch rating is +6.6 dBm at typ and +9.7 dBm at slow. At fast the detector's gate swing is 0.66 V at -5 dBm (1.43 V across the pair) and 0.91 V at 0 dBm (1.53 V).
+- The harvester runs hold VSTORE at 1.5 V and step RFH from 0 to +10 dBm, since the harvest bench found no settled point above 0 dBm. The surplus into the held node turns positive at +8.0, +7.7 and +7.4 dBm (typ, slow, fast), so a free node would pass 1.5 V above those powers, and a pump capacitor reaches 1.5 V first, at +7.2, +8.0 and +6.3 dBm. The held node makes these figures conservative, because below the crossing the free node sits a little under 1.5 V. They hold for a settled node only, and a step to 0 dBm already overshoots VSTORE to 1.59 V (R12).
 
 ## Operating conditions
 
@@ -39,10 +48,10 @@ ABSMAX
 | VSTORE, active supply | 1.08 | 1.32 | V |
 | temperature | 0 | 70 | C |
 | harvester power at RFH's board match, to hold VSTORE | -10 | | dBm |
-| branch power at each branch port, for row 1 | -30 | | dBm |
+| branch power at each branch port, for row 1 | -30 | -1.6 | dBm |
 | storage capacitor on VSTORE | 100 | | nF |
 
-Branch power is referred to the branch port, the output arm of the board's divider. The antenna bench shows what the board's banks ask of the antenna (see below).
+Branch power is referred to the branch port, the output arm of the board's divider. A step of the harvester power above -10 dBm overshoots VSTORE past its rating (see the integration notes), so no upper harvester power is given for operation. The antenna bench shows what the board's banks ask of the antenna (see below).
 
 ## Electrical characteristics
 
@@ -67,6 +76,7 @@ Each figure names its corner, its source and its run. The corners are tt, 1.20 V
 | storage voltage harvesting | -10 dBm, 1 nF | 1.280 V | 1.294 V | 1.274 V | 1.32 V or less | extracted | R9 |
 | storage voltage harvesting | 0 dBm, 1 nF | 1.282 V | 1.294 V | 1.282 V | 1.32 V or less | extracted | R8 |
 | storage peak, charges and power steps | 100 nF | no value | no value | 1.547 V | 1.32 V or less (unmet) | extracted | R9 |
+| storage peak of the step from -10 to 0 dBm alone | 100 nF | 1.590 V | | 1.547 V | 1.32 V or less (unmet) | extracted | R12 |
 | storage floor after first reaching 1.2 V | 100 nF | no value | no value | 1.029 V | 1.08 V or more (unmet) | extracted | R9 |
 | detector output difference | -30 dBm on A, B silent | 23.9 mV | 23.5 mV | 21.6 mV | | extracted | R10 |
 | the same, from the model | | 21.2 mV | 20.1 mV | 22.4 mV | | model | R10 |
@@ -75,7 +85,7 @@ Each figure names its corner, its source and its run. The corners are tt, 1.20 V
 | wake at -35 dBm | | no wake | no wake | no wake | 4 us or less (stretch, unmet) | extracted | R9 |
 | input-referred noise, an estimate from .noise | | -54.2 dBm | | | | extracted | R11 |
 
-The model reads 12 to 15% low at typ and slow, so the transistors' threshold lies about 0.5 dB below the model's there.
+The model reads 12 to 15% low at typ and slow, so the transistors' threshold lies about 0.5 dB below the model's there. At typ the transistors give 8.76 mV at -35 dBm and 23.9 mV at -30 dBm (R12), which puts their one-branch threshold near -33.7 dBm.
 
 ### Sensitivity against branch imbalance
 
@@ -108,7 +118,19 @@ The trip bench refers its trips to the output difference with no test current, s
 
 ### Through the antenna
 
-ANTENNA
+The antenna bench feeds one 50 ohm source through the divider into two banks centred inside the band, bank A at 2481 MHz and bank B at 2406 MHz, each a 2 nH tank of Q 20 coupled in by 0.15 pF and out by 0.25 pF, and then into the branch L-matches. The identifier is three tones 32.5, 37 and 41.5 MHz above the band centre (2441.75 MHz), and its mirror image the same tones below it. Q-20 tanks so close together split the identifier by only about 4 dB at about 10 dB of loss, so the bench drives the antenna at -12 dBm, 18 dB above the branch rows.
+
+| figure (typ) | value | source | run |
+|---|---|---|---|
+| WAKE set after the identifier steps on | 2.17 us | extracted | R14 |
+| WAKE clear after the swap to the mirror image | 2.61 us | extracted | R14 |
+| RF at RFA over RFB, identifier on | 4.05 dB | extracted | R14 |
+| detector output difference, end of each window | +23.6 mV, then -7.3 mV | extracted | R14 |
+| imbalance, small-signal, identifier and mirror image | 3.83 and 2.49 dB | extracted | R14 |
+| bank loss between 50 ohm ports at its carriers | 9.5 dB (A), 10.1 dB (B) | schematic | R14 |
+| branch power of equal gate swing, identifier on | -25.9 dBm (A), -29.7 dBm (B) | extracted | R14 |
+
+At 4.05 dB of imbalance the model sets WAKE with the stronger branch at -30.1 dBm (typ, R10), so the antenna bench runs about 4 dB above the model's sensitivity. The small-signal imbalance at slow is 3.63 and 2.87 dB, and at fast 4.11 and 1.44 dB (R14), but the antenna transient was run at typ alone, as its rows ask.
 
 ## Typical curves
 
@@ -121,6 +143,8 @@ All at typ, from `make plots` (R12), except where a curve names its corners.
 ![Trip curve with its hysteresis](plots/trip.png)
 
 ![Rectifier output against load and harvester power](plots/rectifier.png)
+
+The rectifier curves are dickson4 alone into each load, with no shunt, so above 1.5 V they show what the shunt must sink rather than a voltage the macro may reach.
 
 ![Storage node through a power step, typ and fast](plots/storage.png)
 
@@ -143,7 +167,7 @@ The detector pair, the PMOS loads and the replica form one array, and the subtra
 - The board needs, per branch, a bank and an L-match of a shunt 65 fF and a series 21 nH (Q of 20 or better), and for the harvester a series 22 nH. The branch match is tuned on the extracted core's input, and a tune for its small-signal peak loses swing at -30 dBm, because the detector gate's capacitance grows over the cycle.
 - VSTORE needs 100 nF of ceramic capacitance on the board, close to the macro. The shunt's loop is compensated for it, and the storage rows are run with it.
 - The storage node must be precharged, or filled by the harvester, to 1.08 V or more before WAKE is valid. The reference starts within 50 us of a 10 us ramp.
-- The shunt does not yet limit a fast charge, so a charge from 0 V at 0 dBm can peak at 1.55 V at fast, and a step from 0 back to -10 dBm can pull VSTORE to 1.03 V (R9). Until that is mended, the harvester power should be kept at -10 dBm or lower, or the storage capacitor made larger.
+- The shunt does not yet limit a fast charge, so a step of the harvester from -10 to 0 dBm peaks at 1.59 V at typ and 1.55 V at fast, above VSTORE's rating, and the step back to -10 dBm pulls VSTORE to 1.03 V (R9, R12). Until that is mended, the harvester power should be kept at -10 dBm or lower, or the storage capacitor made larger.
 
 ## Runs
 
@@ -154,4 +178,6 @@ The detector pair, the PMOS loads and the replica form one array, and the subtra
 | R9 | `bash .ci/run` in a clean clone, empty HOME | dd92835 |
 | R10 | `make sensitivity` | e27eaac |
 | R11 | `make threshold-split`, which also ran the noise bench | e27eaac |
-| R12 | `make plots` | e27eaac |
+| R12 | the steps of `make plots`, the storage step's non-zero exit (open storage rows) passed over by hand | e27eaac |
+| R13 | `make absmax`, whose fast run at -5 dBm was first run on its own | 5999c49 with the stress benches as committed |
+| R14 | `signoff sim signoff/wurx.toml antenna antenna_banks` at typ, and antenna_banks at slow and fast, on the antenna bench as committed | 5999c49 with the antenna bench of 94e0891 |

@@ -101,7 +101,7 @@ With I2 split across three diode pairs at 4 nA each, n1 sat at 0.066 V at ff, 70
 With the long mirror devices at 1u/80u, gmin and source stepping failed in 3 of 50 mismatch samples, one of them with 'timestep too small' at 2.11 V in the sweep down from 5 V. The same W/L at 2u/160u converges in that sample and gives the same trips within 2 mV.
 
 ## The shunt has no large-signal path
-The shunt gate is slewed by about 15 nA on the 34 pF that sets the loop's phase margin, so a charge from 0 V at 0 dBm peaks at 1.555 V at fast and the step from 0 back to -10 dBm pulls VSTORE to 1.035 V. At typical and slow the coupling of that capacitor from VDD raises the gate during a fast charge faster than the amplifier can pull it down, so the charges at -6 and 0 dBm stall at 1.01 to 1.18 V. Three attempts were made and none is in the design:
+The shunt gate is slewed by about 15 nA on the 34 pF that sets the loop's phase margin, so the step from -10 to 0 dBm after a charge peaks at 1.555 V at fast and the step from 0 back to -10 dBm pulls VSTORE to 1.035 V. At typical and slow the coupling of that capacitor from VDD raises the gate during a fast charge faster than the amplifier can pull it down, so the charges at -6 and 0 dBm stall at 1.01 to 1.18 V. Three attempts were made and none is in the design:
 - Comparators with skewed ratios on the Brokaw core, driving a source and a sink on the gate, peaked at 1.36 to 1.40 V, because the 51 mm rhigh divider lags VSTORE by about 60 mV (a pole near 1.8 kHz).
 - The same with the divider and the core resistors four times shorter and a limit on the source path peaked at 1.313 to 1.357 V with floors of 1.076 to 1.116 V, 47 to 65 degrees of phase margin and about 60 nA more idle current.
 - That design ran between 0.8 and 1.96 V with only the on-chip 11 pF on the storage node, as in the rect bench, because the comparator nodes swing on nA and lag by 50 to 90 us. It was reverted.
