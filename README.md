@@ -86,6 +86,8 @@ Rows 1 and 2 and every other bench that holds the detector pair or the subtracto
 - R10: `make sensitivity` on commit e27eaac, the model bench at every corner and the sweep against branch imbalance, which the datasheet gives.
 - R11: `make threshold-split` on commit e27eaac, 50 samples of the detector offset and trip benches, the model and the noise bench at typical, and the split of the wake threshold's error, which the datasheet gives. The noise figures equal R7's.
 - R12: the steps of `make plots` on commit e27eaac, the runs behind doc/plots/. Its storage step exits non-zero on the open storage rows, so the detector, rectifier and plot steps were run after it with the target's own commands, and the target now goes on past that step. The transistors give 0.93, 2.96, 8.76, 23.9 and 57.3 mV of detector output difference at -45, -40, -35, -30 and -25 dBm on one branch, so their one-branch threshold lies near -33.7 dBm, against the model's -33.1 dBm.
+- R15: `bash .ci/run` in a clean clone of commit 94e0891 with an empty HOME and ../shared beside it, 2026-12-23, while the plots and absolute maximum runs loaded the same machine. Every row met R9's, R10's and R14's figures (model agreement 11.7, 14.6 and 3.9%, antenna set and clear 2.17 and 2.61 us), and both drawn cells ended SIGNOFF PASS. It ended SIGNOFF FAIL, because the startup_open patch still named the label that the wired iref schematic had replaced, so the fault could not be applied. The patch now cuts MS1's drain wire short instead.
+- R16: `signoff run signoff/wurx.toml --only faults` in the work tree after that fix (the faults group alone). startup_open and latch_sizes_swapped made their rows fail (154 us at slow, and 0.02 to 0.11 mV), and rect_cut_short stayed the listed miss. No whole clean-clone run followed the fix within the session.
 - R13: `make absmax` on the circuits of commit 5999c49 with the stress benches as committed, whose fast branch run at -5 dBm was first run on its own. The datasheet gives the ratings.
 - R14: `signoff sim signoff/wurx.toml antenna --corner typ` and the antenna_banks bench at every corner, on the circuits of commit 5999c49 with the antenna bench as committed in 94e0891.
 - The shunt's trip sigma is the sample standard deviation of the 50 on_v and full_v figures that R9 printed for shunt_on_mismatch and shunt_full_mismatch, read from its run logs.
@@ -116,14 +118,14 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 
 | fault | slip | what must fail | result in R9 |
 |---|---|---|---|
-| startup_open | the start-up injector's drain left off vcn in iref | row 6 | caught: the slow corner settles in 154 us |
+| startup_open | the start-up injector's drain wire stopped short of vcn in iref | row 6 | caught in R9; in R15 the patch no longer applied to the redrawn schematic, so the fault errored, and after the patch was redrawn R16 caught it: the slow corner settles in 154 us |
 | pair_gate_side | one gate of each A unit of the subtractor pair taken from the INB track | LVS of the drawn subtractor | caught: LVS fails |
-| latch_sizes_swapped | the comparator latch's diode and cross-coupled devices drawn with each other's sizes, so the ratio is 17/19 | row 3, the hysteresis, a figure of the model | caught before CI: 0.02 to 0.11 mV at the three corners |
+| latch_sizes_swapped | the comparator latch's diode and cross-coupled devices drawn with each other's sizes, so the ratio is 17/19 | row 3, the hysteresis, a figure of the model | caught in R15 and R16: 0.02 to 0.11 mV at the three corners |
 | rect_cut_short | the rect run ended at 0.6 us, before its averaging windows end | row 5 | a miss, on the pending list: signoff counts the cut-short run as an error, not as a failing value |
 
 ### CI cost
 
-R9 took 38.7 minutes on eight cores and 272.1 CPU minutes (the user time of `time bash .ci/run`), against an aim of 30 minutes and 200 CPU minutes, so the cost stands on the pending list. Each bench's time below is the sum over its ngspice runs, from the start to the end of each run, with eight runs at a time on eight cores.
+R9 took 38.7 minutes on eight cores and 272.1 CPU minutes (the user time of `time bash .ci/run`), against an aim of 30 minutes and 200 CPU minutes, so the cost stands on the pending list. R15, which added the model bench (three corners) and the antenna bench (typical), took 95.9 minutes and 450.3 CPU minutes, but the plots and absolute maximum runs loaded the same machine, and its wake runs took 178 minutes against R9's 93.6. Unloaded, the antenna run takes about 47 minutes of one core and the model bench about 11 minutes over three corners, so CI should now need about 330 CPU minutes, more than two cores can finish within two hours. The antenna rows stand late in the configuration, and since signoff starts benches in row order, its run began 25 minutes into R15 and ended it. The table below is R9's. Each bench's time below is the sum over its ngspice runs, from the start to the end of each run, with eight runs at a time on eight cores.
 
 | bench | runs | minutes |
 |---|---|---|
