@@ -180,4 +180,5 @@ The detector pair, the PMOS loads and the replica form one array, and the subtra
 | R11 | `make threshold-split`, which also ran the noise bench | e27eaac |
 | R12 | the steps of `make plots`, the storage step's non-zero exit (open storage rows) passed over by hand | e27eaac |
 | R13 | `make absmax`, whose fast run at -5 dBm was first run on its own | 5999c49 with the stress benches as committed |
+| R15 | `bash .ci/run` in a clean clone, empty HOME, which reproduced every R9, R10 and R14 figure above | 94e0891 |
 | R14 | `signoff sim signoff/wurx.toml antenna antenna_banks` at typ, and antenna_banks at slow and fast, on the antenna bench as committed | 5999c49 with the antenna bench of 94e0891 |

@@ -152,3 +152,6 @@ Three attempts were made at the stretch row and none is in the design. Into 70 t
 - The best load found over 100 to 250 kohm with a Norton fit gave 19.1, 15.9 and 23.3%, because the efficiency changes by under 1% between 100 and 130 kohm.
 - Single runs at slow with the match retuned to 23.5 nH, and with diodes of L 0.3 um or W 14 um, gave 17.2 to 17.5%. Isolated NMOS diodes with the bulk on their own source raised the input capacitance to 195 to 280 fF and gave no gain at slow.
 - The kit's Schottky diodes (schottky_nbl1) from the pumped to the held nodes, with the match retuned to 28 nH, gave 29.9, 26.9 and 34.0% and kept row 5 and the harvest rows. The specification asks for diode-connected sg13_lv MOS, the kit gives the diode no voltage rating, and its model was fitted at DC, so this rectifier is not taken.
+
+## A planted fault stopped applying
+The startup_open patch renamed the vcn label on MS1's drain. When the iref schematic was redrawn with wires, that label became a wire, so the clean-clone run could not apply the patch and the faults group ended in an error. The patch now stops MS1's drain wire 20 units short of the vcn line, which leaves the drain on a net of its own, and each patch is checked with a dry run against the tree before it is committed.
