@@ -154,4 +154,4 @@ Three attempts were made at the stretch row and none is in the design. Into 70 t
 - The kit's Schottky diodes (schottky_nbl1) from the pumped to the held nodes, with the match retuned to 28 nH, gave 29.9, 26.9 and 34.0% and kept row 5 and the harvest rows. The specification asks for diode-connected sg13_lv MOS, the kit gives the diode no voltage rating, and its model was fitted at DC, so this rectifier is not taken.
 
 ## A planted fault stopped applying
-The startup_open patch renamed the vcn label on MS1's drain. When the iref schematic was redrawn with wires, that label became a wire, so the clean-clone run could not apply the patch and the faults group ended in an error. The patch now stops MS1's drain wire 20 units short of the vcn line, which leaves the drain on a net of its own, and each patch is checked with a dry run against the tree before it is committed.
+The startup_open patch renamed the vcn label on MS1's drain. When the iref schematic was redrawn with wires, that label became a wire, so the clean-clone run could not apply the patch and the faults group ended in an error. The patch now stops MS1's drain wire 20 units short of the vcn line, which leaves the drain on a net of its own. All four fault patches were checked with a dry run against the tree after the redraw.
