@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
 import json
 import os
+import re
 import subprocess
 import sys
+import tomllib
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
@@ -11,12 +13,10 @@ from wurx import (Decision, Detector, ModelError, agreement_pct, interpolate,
                   thermal_voltage, wake_threshold)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-COMPARED_DBM = -30.0
 GATE_SWEEP = (0.0, 0.6, 0.0005)     # forced detector gate bias, volts
 LOAD_STEP = 0.0005                 # forced detector output, volts
 OFF_GATE_V = -0.3
 SLOPE_HALF_STEP = 0.005            # for n, either side of the bias
-TRIP_ZERO_S = 19e-6             # trip bench time with no test current
 SETTLED = 0.01                  # largest change of vd between the last two windows, relative
 
 
@@ -119,22 +119,38 @@ wrdata load.txt load_a
     return bias_v, current_ua, swing_gain, gate_v, output_v, current_a
 
 
-# TRIP
-# The trip bench's own deck, with the corner's models and cells in front of it
-def trip(folder, header, netlist):
-    with open(os.path.join(ROOT, "benches", "trip.spice")) as stream:
+# A bench's own deck behind the corner's models and cells, its includes made absolute
+def bench_deck(folder, name, title, header, netlist):
+    with open(os.path.join(ROOT, "benches", f"{name}.spice")) as stream:
         lines = stream.read().splitlines()
-    body = "\n".join(lines[1:]).replace(".include ../spice/", f'.include {ROOT}/spice/')
-    deck = f"""WURX model trip run
-.include "{header}"
-.include "{netlist}"
-{body}
-"""
-    path = write(folder, "trip.spice", deck)
+    body = []
+    for line in lines[1:]:
+        if line.lower().startswith(".include "):
+            target = line.split(None, 1)[1].strip().strip('"')
+            line = f'.include "{os.path.normpath(os.path.join(ROOT, "benches", target))}"'
+        body.append(line)
+    deck = f"{title}\n.include \"{header}\"\n.include \"{netlist}\"\n" + "\n".join(body) + "\n"
+    return write(folder, f"{name}.spice", deck)
+
+
+# The trip bench's post line in the configuration ends with the time at which its test
+# current is still zero.
+def trip_zero_s(path=os.path.join(ROOT, "signoff", "wurx.toml")):
+    with open(path, "rb") as stream:
+        benches = tomllib.load(stream).get("bench", [])
+    posts = [bench.get("post", "") for bench in benches if bench.get("name") == "trip"]
+    if len(posts) != 1 or not posts[0].split():
+        raise ModelError(f"{path} has no single trip bench with a post line")
+    return spice.number(posts[0].split()[-1], f"the trip post line's zero time in {path}")
+
+
+# TRIP
+def trip(folder, header, netlist):
+    path = bench_deck(folder, "trip", "WURX model trip run", header, netlist)
     spice.run(path, folder, "trip.log")
     result = subprocess.run(
         ["tclsh", os.path.join(ROOT, "benches", "measure.tcl"), "trip",
-         os.path.join(folder, "trip.txt"), str(TRIP_ZERO_S)],
+         os.path.join(folder, "trip.txt"), str(trip_zero_s())],
         capture_output=True, text=True)
     if result.returncode != 0:
         raise ModelError(f"trip measure failed: {result.stderr.strip()}")
@@ -143,34 +159,26 @@ def trip(folder, header, netlist):
             for name in ("rise", "fall", "offset", "hyst")}
 
 
-# TRANSISTOR RUN
-# -30 dBm on A from 0.1 us, B silent. vd is averaged over two late windows, and the run counts
-# only when they agree.
-def transistors(folder, header, netlist):
-    deck = preamble("WURX model comparison, -30 dBm on branch A", header, netlist) + f"""
-.param vbranch={{2*sqrt(100*1e-3*pwr(10, {COMPARED_DBM}/10))}}
-venva enva 0 pwl(0 0 0.1u 0 0.12u 1)
-bsrca srca 0 v={{vbranch}}*v(enva)*sin(2*pi*2.45g*time)
-""" + ACTIVE + """
-.option chgtol=1e-12 trtol=15
-.save v(xdut.outa) v(xdut.outb)
+# The branch power of the detector_diff deck, which the model predicts at
+def compared_dbm(path=os.path.join(ROOT, "benches", "detector_diff.spice")):
+    with open(path) as stream:
+        values = re.findall(r"(?mi)^\.param\s+pbranch\s*=\s*(\S+)", stream.read())
+    if len(values) != 1:
+        raise ModelError(f"{path} does not set pbranch once")
+    return spice.number(values[0], f"pbranch in {path}")
 
-.control
-tran 1n 3u 0 20p
-let vd = v(xdut.outb) - v(xdut.outa)
-meas tran vd_rest avg vd from=0 to=0.1u
-meas tran vd_early avg vd from=2u to=2.5u
-meas tran vd_late avg vd from=2.5u to=3u
-let early_v = vd_early - vd_rest
-let late_v = vd_late - vd_rest
-print early_v late_v
-.endc
-.end
-"""
-    path = write(folder, "transistors.spice", deck)
-    log = spice.run(path, folder, "transistors.log")
-    where = os.path.join(folder, "transistors.log")
-    return settled(spice.figure(log, "early_v", where), spice.figure(log, "late_v", where))
+
+# TRANSISTOR RUN
+# The detector_diff bench's own deck: -30 dBm on A from 0.1 us, B silent. vd is averaged over
+# two late windows, and the run counts only when they agree.
+def transistors(folder, header, netlist):
+    path = bench_deck(folder, "detector_diff", "WURX model comparison, -30 dBm on branch A",
+                      header, netlist)
+    log = spice.run(path, folder, "detector_diff.log")
+    where = os.path.join(folder, "detector_diff.log")
+    rest_v = spice.figure(log, "vd_rest", where)
+    return settled(spice.figure(log, "vd_early", where) - rest_v,
+                   spice.figure(log, "vd_late", where) - rest_v)
 
 
 def settled(early_v, late_v):
@@ -192,7 +200,8 @@ def main():
     trips = trip(folder, header, netlist)
     detector = Detector(gate_v, output_v, current_a, bias_v, swing_gain)
     decision = Decision(trips["fall"], trips["hyst"])
-    model_v = detector.difference(COMPARED_DBM)
+    branch_dbm = compared_dbm()
+    model_v = detector.difference(branch_dbm)
     threshold_dbm = wake_threshold(detector, decision)
 
     with open(os.path.join(folder, "model.json"), "w") as stream:
@@ -206,7 +215,7 @@ def main():
     print(f"bias_v = {bias_v:.5f}")
     print(f"slope_n = {slope_n:.4f}")
     print(f"swing_gain = {swing_gain:.4f}")
-    print(f"gate_swing_mv = {detector.gate_swing(COMPARED_DBM) * 1e3:.3f}")
+    print(f"gate_swing_mv = {detector.gate_swing(branch_dbm) * 1e3:.3f}")
     print(f"offset_mv = {trips['offset'] * 1e3:.4f}")
     print(f"hyst_mv = {decision.hysteresis_v * 1e3:.4f}")
     print(f"rise_mv = {decision.rise_v * 1e3:.4f}")

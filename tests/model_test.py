@@ -140,6 +140,20 @@ class Agreement(unittest.TestCase):
             bench.settled(-0.001, -0.001)
 
 
+class Configuration(unittest.TestCase):
+    def test_known_answers(self):
+        self.assertEqual(bench.trip_zero_s(), 19e-6)
+        self.assertEqual(bench.compared_dbm(), -30.0)
+
+    def test_missing_or_garbled_fails(self):
+        for name in ("model_trip_post_garbled.toml", "model_trip_post_missing.toml"):
+            with self.assertRaises(ModelError):
+                bench.trip_zero_s(os.path.join(CASES, name))
+        for name in ("model_pbranch_twice.spice", "model_pbranch_garbled.spice"):
+            with self.assertRaises(ModelError):
+                bench.compared_dbm(os.path.join(CASES, name))
+
+
 class Study(unittest.TestCase):
     def test_worst_both_orders(self):
         self.assertEqual(study.worst({"typ": -31.0, "slow": -28.5}), ("slow", -28.5))
