@@ -73,6 +73,8 @@ let casb = v(xdut.xactive.xsub.cascode_b)
 * The 1.5 V rating covers gate-source, gate-drain and drain-source of every MOS and the plates
 * of every cap_cmim. Each pair is taken over the last microsecond alone, so the ring-up of the
 * board match does not count.
+* The comparator and the reference are not taken, because every node of theirs lies between
+* VSS and VSTORE, and the rectifier and the shunt are the harvest bench's.
 let last = time ge 1.5u
 
 * Input pair, gate to VSS, gate to drain and drain to VSS

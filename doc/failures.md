@@ -155,3 +155,11 @@ Three attempts were made at the stretch row and none is in the design. Into 70 t
 
 ## A planted fault stopped applying
 The startup_open patch renamed the vcn label on MS1's drain. When the iref schematic was redrawn with wires, that label became a wire, so the clean-clone run could not apply the patch and the faults group ended in an error. The patch now stops MS1's drain wire 20 units short of the vcn line, which leaves the drain on a net of its own. All four fault patches were checked with a dry run against the tree after the redraw.
+
+## The RF solver could not be made cheaper
+A fourth attempt at the CI cost looked for a cheaper solver setting for the 2.45 GHz runs (R17). A typical wake run at Gear with a 20 ps step took 27.6 CPU minutes with other runs beside it: 629 thousand timepoints, 97 thousand of them rejected, 3.6 Newton iterations each, and 88% of the time in device evaluation.
+- A larger largest step made the run longer, not shorter: 30.2 CPU minutes at 30 ps and 31.2 at 40 ps, because the truncation error then rejects more steps (206 thousand at 40 ps). A 17 ps step cut the rejections by half on a 1.6 us slice but took the same time.
+- A reltol of 1e-3 cut the Newton iterations by only 6% and moved the detector output difference at -30 dBm from 23.9 to 26.2 mV; 3e-4 moved it to 24.6 mV at the same cost.
+- The same detector run at smaller steps gave 22.29 mV (Gear, 5 ps), 23.30 mV (Gear, 10 ps), 22.74 mV (trapezoidal, 10 ps) and 23.20 mV (trapezoidal, 20 ps). Gear at 20 ps therefore reads the detector output difference about 6% above a converged step, which puts the wake rows' figures on the optimistic side by that much, and the model's error against a converged step at 5 to 7% in place of 11.7%. The trapezoidal rule at 20 ps would halve that error at the same cost, but it was not taken in this attempt, because every RF figure would move and the benches keep the solver that their recorded runs used.
+
+The device evaluations per step are the cost, and the shunt's 40 HBT instances take about 40% of them. The kit draws HBT area mismatch once an instance, so those instances are what keeps the shunt's trip sigma near 10 mV, and merging them would widen it. The cost stays open until the shunt's reference is redesigned with fewer devices.
