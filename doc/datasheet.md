@@ -87,6 +87,8 @@ Each figure names its corner, its source and its run. The corners are tt, 1.20 V
 
 The model reads 12 to 15% low at typ and slow, so the transistors' threshold lies about 0.5 dB below the model's there. At typ the transistors give 8.76 mV at -35 dBm and 23.9 mV at -30 dBm (R12), which puts their one-branch threshold near -33.7 dBm.
 
+The transistor figures come from Gear at a largest step of 20 ps, as every RF bench runs. At typ the same run gave 22.29 mV at 5 ps and 22.74 mV with the trapezoidal rule at 10 ps (R17), so these figures stand about 6% above a converged step, and against that step the model reads 5 to 7% low at typ in place of 11.7%. The solver was kept, so that every RF figure here comes from the runs as recorded.
+
 ### Sensitivity against branch imbalance
 
 The stronger branch's power at which WAKE sets, when the weaker branch carries the same identifier a given number of dB lower (model, R10). The weaker branch's output subtracts from the stronger one's, so a small imbalance asks for much more power.
