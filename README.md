@@ -88,7 +88,7 @@ Rows 1 and 2 and every other bench that holds the detector pair or the subtracto
 - R12: the steps of `make plots` on commit e27eaac, the runs behind doc/plots/. Its storage step exits non-zero on the open storage rows, so the detector, rectifier and plot steps were run after it with the target's own commands, and the target now goes on past that step. The transistors give 0.93, 2.96, 8.76, 23.9 and 57.3 mV of detector output difference at -45, -40, -35, -30 and -25 dBm on one branch, so their one-branch threshold lies near -33.7 dBm, against the model's -33.1 dBm.
 - R15: `bash .ci/run` in a clean clone of commit 94e0891 with an empty HOME and ../shared beside it, 2026-12-23, while the plots and absolute maximum runs loaded the same machine. Every row met R9's, R10's and R14's figures (model agreement 11.7, 14.6 and 3.9%, antenna set and clear 2.17 and 2.61 us), and both drawn cells ended SIGNOFF PASS. It ended SIGNOFF FAIL, because the startup_open patch still named the label that the wired iref schematic had replaced, so the fault could not be applied. The patch now cuts MS1's drain wire short instead.
 - R16: `signoff run signoff/wurx.toml --only faults` in the work tree after that fix (the faults group alone). startup_open and latch_sizes_swapped made their rows fail (154 us at slow, and 0.02 to 0.11 mV), and rect_cut_short stayed the listed miss. Its clean baseline runs (the wake bench among them) had not finished when the session ended, so R16 has no verdict, and no whole clean-clone run followed the fix within the session.
-- R17: a study of the RF solver on the circuits of commit 796815a, 2026-12-23, three to eight runs at a time on eight cores, with edited copies of the decks that are not committed: the typical wake bench with Gear at largest steps of 20, 30 and 40 ps, 1.6 us slices of it at 20 and 17 ps (a third at 14 ps was stopped unfinished), and the typical detector_diff bench with Gear at 5, 10, 20 and 40 ps, the trapezoidal rule at 10, 20, 30 and 40 ps, and reltol 1e-3 and 3e-4. The design failures give its figures.
+- R17: a study of the RF solver on the circuits of commit 796815a, 2026-12-23, three to eight runs at a time on eight cores, with edited copies of the decks that are not committed: the typical wake bench with Gear at largest steps of 20, 30 and 40 ps, 1.6 us slices of it at 20 and 17 ps (a third at 14 ps was stopped unfinished) and at 20 ps with the shunt's HBTs merged into one instance a side, and the typical detector_diff bench with Gear at 5, 10, 20 and 40 ps, the trapezoidal rule at 10, 20, 30 and 40 ps, and reltol 1e-3 and 3e-4. The design failures give its figures.
 - R13: `make absmax` on the circuits of commit 5999c49 with the stress benches as committed, whose fast branch run at -5 dBm was first run on its own. The datasheet gives the ratings.
 - R14: `signoff sim signoff/wurx.toml antenna --corner typ` and the antenna_banks bench at every corner, on the circuits of commit 5999c49 with the antenna bench as committed in 94e0891.
 - The shunt's trip sigma is the sample standard deviation of the 50 on_v and full_v figures that R9 printed for shunt_on_mismatch and shunt_full_mismatch, read from its run logs.
