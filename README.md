@@ -89,6 +89,7 @@ Rows 1 and 2 and every other bench that holds the detector pair or the subtracto
 - R15: `bash .ci/run` in a clean clone of commit 94e0891 with an empty HOME and ../shared beside it, 2026-12-23, while the plots and absolute maximum runs loaded the same machine. Every row met R9's, R10's and R14's figures (model agreement 11.7, 14.6 and 3.9%, antenna set and clear 2.17 and 2.61 us), and both drawn cells ended SIGNOFF PASS. It ended SIGNOFF FAIL, because the startup_open patch still named the label that the wired iref schematic had replaced, so the fault could not be applied. The patch now cuts MS1's drain wire short instead.
 - R16: `signoff run signoff/wurx.toml --only faults` in the work tree after that fix (the faults group alone). startup_open and latch_sizes_swapped made their rows fail (154 us at slow, and 0.02 to 0.11 mV), and rect_cut_short stayed the listed miss. Its clean baseline runs (the wake bench among them) had not finished when the session ended, so R16 has no verdict, and no whole clean-clone run followed the fix within the session.
 - R17: a study of the RF solver on the circuits of commit 796815a, 2026-12-23, three to eight runs at a time on eight cores, with edited copies of the decks that are not committed: the typical wake bench with Gear at largest steps of 20, 30 and 40 ps, 1.6 us slices of it at 20 and 17 ps (a third at 14 ps was stopped unfinished) and at 20 ps with the shunt's HBTs merged into one instance a side, and the typical detector_diff bench with Gear at 5, 10, 20 and 40 ps, the trapezoidal rule at 10, 20, 30 and 40 ps, and reltol 1e-3 and 3e-4. The design failures give its figures.
+- R18: `bash .ci/run` under `taskset -c 0,1` (two cores, which signoff then also uses) in a clean clone of commit 3dc2dcb with an empty HOME and ../shared beside it, 2026-12-23, with light runs of R17 beside it on the other cores. It ended SIGNOFF OPEN with exit 0, with every failing item on the pending list, both drawn cells ended SIGNOFF PASS, and every row's figure in its report equalled the table above (among them model agreement 11.7, 14.6 and 3.9%, and antenna set and clear 2.17 and 2.61 us). startup_open and latch_sizes_swapped were caught, and rect_cut_short stayed the listed miss.
 - R13: `make absmax` on the circuits of commit 5999c49 with the stress benches as committed, whose fast branch run at -5 dBm was first run on its own. The datasheet gives the ratings.
 - R14: `signoff sim signoff/wurx.toml antenna --corner typ` and the antenna_banks bench at every corner, on the circuits of commit 5999c49 with the antenna bench as committed in 94e0891.
 - The shunt's trip sigma is the sample standard deviation of the 50 on_v and full_v figures that R9 printed for shunt_on_mismatch and shunt_full_mismatch, read from its run logs.
@@ -126,30 +127,33 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 
 ### CI cost
 
-R9 took 38.7 minutes on eight cores and 272.1 CPU minutes (the user time of `time bash .ci/run`), against an aim of 30 minutes and 200 CPU minutes, so the cost stands on the pending list. R15, which added the model bench (three corners) and the antenna bench (typical), took 95.9 minutes and 450.3 CPU minutes, but the plots and absolute maximum runs loaded the same machine, and its wake runs took 178 minutes against R9's 93.6. Unloaded, the antenna run takes about 47 minutes of one core and the model bench about 11 minutes over three corners, so CI should now need about 330 CPU minutes, more than two cores can finish within two hours. The antenna rows stand late in the configuration, and since signoff starts benches in row order, its run began 25 minutes into R15 and ended it. The table below is R9's. Each bench's time below is the sum over its ngspice runs, from the start to the end of each run, with eight runs at a time on eight cores.
+R18, a clean-clone run on two cores, took 120.1 minutes and 233.5 CPU minutes (the real and user times of `time bash .ci/run`). That is at the two-hour bound of a two-core machine with nothing in hand, and over the aim of 200 CPU minutes, so the cost stands on the pending list. No run on eight cores followed R18. R15 took 95.9 minutes and 450.3 CPU minutes on eight cores with other runs loading the machine, and R9, before the model and antenna benches, took 38.7 minutes and 272.1 CPU minutes on eight cores, against the aim of 30 minutes. The antenna run alone took 32.3 minutes in R18 and about 47 minutes in R15, so no ordering of the runs can end CI within 30 minutes on eight cores.
 
-| bench | runs | minutes |
-|---|---|---|
-| wake | 3 | 93.6 |
-| wake35 (stretch rows only) | 3 | 88.9 |
-| storage | 103 | 22.0 |
-| harvest | 3 | 19.2 |
-| rect | 3 | 11.7 |
-| trip | 53 | 10.8 |
-| rect_eff | 3 | 10.1 |
-| common | 1 | 5.8 |
-| rect, cut-short fault | 3 | about 5 |
-| shunt_dc, startup, startup fault, shunt_loop, idle, iref_loop | 113 | 3 |
-| DRC, LVS and extraction of both drawn cells | | under 1 |
+The table is R18's. Each bench's time is the sum over its ngspice runs, from the deck's writing to the log's last write, with two runs at a time on two cores, and the start and end are minutes into the sign-off run.
 
-The six whole-macro runs at 2.45 GHz that the locked rows ask for (wake and wake35 at three corners) take 182 of those minutes. Each steps about 600 thousand times through 9.4 us of RF, and the shunt's devices take about 40% of every step (a 0.3 us slice of the typical wake run took 54 s without vlimit and 88 s with it). Eight runs at a time also stretch each run, and the same slice took 1.35 times as long while CI ran beside it. Three changes took the rest down, and none moved a voltage by more than 1.5 mV or a phase margin by more than 0.2 degrees:
+| bench | runs | minutes | start | end |
+|---|---|---|---|---|
+| wake35 (stretch rows only) | 3 | 64.9 | 42.4 | 85.5 |
+| wake | 3 | 62.0 | 0.0 | 41.7 |
+| antenna | 1 | 32.3 | 74.6 | 106.9 |
+| storage | 103 | 15.6 | 105.8 | 114.3 |
+| harvest | 3 | 14.5 | 89.9 | 104.4 |
+| model (its own command) | 3 | about 9.6 | | |
+| rect_eff | 3 | 7.9 | 35.3 | 43.2 |
+| rect | 3 | 7.4 | 27.9 | 35.3 |
+| trip | 53 | 7.3 | 20.3 | 27.9 |
+| rect, cut-short fault | 3 | 7.2 | 114.9 | 119.2 |
+| common | 1 | 4.4 | 85.5 | 89.9 |
+| shunt_dc, startup, the startup and latch faults, shunt_loop, idle | 117 | 4.0 | | |
+| DRC, LVS and extraction of both drawn cells, and the two cells' configurations | | under 1 | | |
+
+The nine whole-macro runs at 2.45 GHz (wake, wake35, antenna, common and harvest) take 178 of the 233.5 CPU minutes. Each wake run steps about 630 thousand times through 9.4 us of RF at 3.6 Newton iterations a step, and 88% of its time is device evaluation. Four attempts are recorded with the design failures:
 - the rect and harvest runs average over 0.4 to 1.2 us of a run started from a swept probe, in place of 1 to 2 us;
-- the probe leaves the rect and harvest decks before their transients (rect from 7.2 to 4.0 minutes at typical, the two decks run side by side);
-- every deck is solved with KLU, which took a fifth off the slice, but nothing measurable off the whole wake runs in CI (93.6 against 100.3 minutes, within what the load on the machine moves).
+- the probe leaves the rect and harvest decks before their transients;
+- every deck is solved with KLU, which took a fifth off a slice but nothing measurable off the whole wake runs;
+- a study of the RF solver (R17) found no cheaper setting: larger steps are rejected more often and take longer, and a looser reltol moves the detector output difference by 3 to 10%.
 
-The comparisons in CI are against a clean-clone run of commit 2864b24, the last before KLU, which took 46.2 minutes and 315.5 CPU minutes.
-
-With the last two the harvest runs went from 31.3 to 19.2 minutes and the rect runs from 25.2 to 11.7 minutes. ngspice's default reltol of 1e-3 in the wake decks would save about a quarter of their steps, but it moved the typical set time from 2.19 to 2.26 us, so the decks keep 1e-4. A two-core machine, with two runs at a time, should need about 100 minutes, estimated from the bench times and the slice's stretch factor, and not run.
+The shunt's 40 HBT instances take a third of every whole-macro step (R17). They are what keeps the shunt's trip sigma near 10 mV, because the kit draws HBT area mismatch once an instance, so the cost stays open until the shunt's reference is redesigned with fewer devices.
 
 ## Where the design stands
 

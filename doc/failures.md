@@ -162,4 +162,4 @@ A fourth attempt at the CI cost looked for a cheaper solver setting for the 2.45
 - A reltol of 1e-3 cut the Newton iterations by only 6% and moved the detector output difference at -30 dBm from 23.9 to 26.2 mV; 3e-4 moved it to 24.6 mV at the same cost.
 - The same detector run at smaller steps gave 22.29 mV (Gear, 5 ps), 23.30 mV (Gear, 10 ps), 22.74 mV (trapezoidal, 10 ps) and 23.20 mV (trapezoidal, 20 ps). Gear at 20 ps therefore reads the detector output difference about 6% above a converged step, which puts the wake rows' figures on the optimistic side by that much, and the model's error against a converged step at 5 to 7% in place of 11.7%. The trapezoidal rule at 20 ps would halve that error at the same cost, but it was not taken in this attempt, because every RF figure would move and the benches keep the solver that their recorded runs used.
 
-The device evaluations per step are the cost, and the shunt's 40 HBT instances take a third of them: a 1.6 us slice of the typical wake bench took 237 s, and 163 s with each side of the shunt's reference as one instance with a multiplier (m=8 and m=32), in a copy of the netlist that is not committed (R17). That copy solves the same circuit in the same 386 thousand iterations, but only without mismatch: the kit draws HBT area mismatch once an instance, so the 40 instances are what keeps the shunt's trip sigma near 10 mV, and one instance a side would give each side the whole 10% of one draw. The cost stays open until the shunt's reference is redesigned with fewer devices.
+The device evaluations per step are the cost, and the shunt's 40 HBT instances take a third of them: a 1.6 us slice of the typical wake bench took 237 s, and 163 s with each side of the shunt's reference as one instance with a multiplier (m=8 and m=32), in a copy of the netlist that is not committed (R17). That copy solves the same circuit in the same 386 thousand iterations, but only without mismatch: the kit draws HBT area mismatch once an instance, so the 40 instances are what keeps the shunt's trip sigma near 10 mV, and one instance a side would give each side the whole 10% of one draw. A clean-clone run on two cores after this attempt (R18) took 120.1 minutes and 233.5 CPU minutes, at the two-hour bound. The cost stays open until the shunt's reference is redesigned with fewer devices.
