@@ -68,6 +68,7 @@ proc settle_time {rows start stop level} {
     set entry ""
     set was_inside 1
     set previous ""
+    set run_end [lindex $rows end 0]
     foreach row $rows {
         lassign $row time value rail
         if {$time < $start || $time > $stop} {
@@ -92,6 +93,9 @@ proc settle_time {rows start stop level} {
     if {$count < 2} {
         fail "window $start to $stop holds fewer than two samples"
     }
+    if {$run_end < $stop - 1e-12} {
+        fail "the run ends at $run_end, inside window $start to $stop"
+    }
     if {!$was_inside} {
         return ""
     }
@@ -102,11 +106,12 @@ proc settle_time {rows start stop level} {
 }
 
 # One figure a window NAME:START:STOP:LEVEL. A window named "-" is only checked for its final
-# state, and no figure is printed when any window ends in the wrong state.
+# state, and no figure is printed when any window ends in the wrong state. The windows are read
+# in order and the first that ends in the wrong state ends the reading, so a run may stop at the
+# end of that window; a run that ends inside a window fails.
 proc settle {path windows} {
     set rows [read_table $path 3]
-    set figures {}
-    set good 1
+    set parsed {}
     foreach window $windows {
         set parts [split $window :]
         if {[llength $parts] != 4} {
@@ -121,16 +126,18 @@ proc settle {path windows} {
         if {$stop <= $start} {
             fail "window '$window' ends before it starts"
         }
+        lappend parsed [list $name $start $stop $level]
+    }
+    set figures {}
+    foreach window $parsed {
+        lassign $window name start stop level
         set time [settle_time $rows $start $stop $level]
         if {$time eq ""} {
             puts stderr "measure: wake ends window $name ($start to $stop) outside 10% of its $level rail"
-            set good 0
+            return
         } elseif {$name ne "-"} {
             lappend figures $name [expr {$time * 1e6}]
         }
-    }
-    if {!$good} {
-        return
     }
     foreach {name value} $figures {
         puts [format "%s = %.4f" $name $value]

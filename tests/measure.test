@@ -30,6 +30,10 @@ test settle-wrong-state {a window that ends in the wrong state prints nothing} -
     measure settle $cases/settle_wrong_state.txt {*}$windows
 } -result ""
 
+test settle-stopped-after-miss {a run that stops where a window ends wrong prints nothing} -body {
+    measure settle $cases/settle_stopped_after_miss.txt {*}$windows
+} -result ""
+
 test settle-lead-in {a lead-in that ends high prints nothing} -body {
     measure settle $cases/settle_lead_high.txt {*}$windows
 } -result ""
