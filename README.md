@@ -90,6 +90,7 @@ Rows 1 and 2 and every other bench that holds the detector pair or the subtracto
 - R16: `signoff run signoff/wurx.toml --only faults` in the work tree after that fix (the faults group alone). startup_open and latch_sizes_swapped made their rows fail (154 us at slow, and 0.02 to 0.11 mV), and rect_cut_short stayed the listed miss. Its clean baseline runs (the wake bench among them) had not finished when the session ended, so R16 has no verdict, and no whole clean-clone run followed the fix within the session.
 - R17: a study of the RF solver on the circuits of commit 796815a, 2026-12-23, three to eight runs at a time on eight cores, with edited copies of the decks that are not committed: the typical wake bench with Gear at largest steps of 20, 30 and 40 ps, 1.6 us slices of it at 20 and 17 ps (a third at 14 ps was stopped unfinished) and at 20 ps with the shunt's HBTs merged into one instance a side, and the typical detector_diff bench with Gear at 5, 10, 20 and 40 ps, the trapezoidal rule at 10, 20, 30 and 40 ps, and reltol 1e-3 and 3e-4. The design failures give its figures.
 - R18: `bash .ci/run` under `taskset -c 0,1` (two cores, which signoff then also uses) in a clean clone of commit 3dc2dcb with an empty HOME and ../shared beside it, 2026-12-23, with light runs of R17 beside it on the other cores. It ended SIGNOFF OPEN with exit 0, with every failing item on the pending list, both drawn cells ended SIGNOFF PASS, and every row's figure in its report equalled the table above (among them model agreement 11.7, 14.6 and 3.9%, and antenna set and clear 2.17 and 2.61 us). startup_open and latch_sizes_swapped were caught, and rect_cut_short stayed the listed miss.
+- R19: `bash .ci/run` in a clean clone of commit a551ede with an empty HOME and ../shared beside it, on eight cores with nothing else running, 2026-12-23. It ended SIGNOFF OPEN with exit 0, with every failing item on the pending list, both drawn cells ended SIGNOFF PASS, every row's figure in its report equalled R18's, the stretch rows at -35 dBm were not measured as before, startup_open and latch_sizes_swapped were caught, and rect_cut_short stayed the listed miss.
 - R13: `make absmax` on the circuits of commit 5999c49 with the stress benches as committed, whose fast branch run at -5 dBm was first run on its own. The datasheet gives the ratings.
 - R14: `signoff sim signoff/wurx.toml antenna --corner typ` and the antenna_banks bench at every corner, on the circuits of commit 5999c49 with the antenna bench as committed in 94e0891.
 - The shunt's trip sigma is the sample standard deviation of the 50 on_v and full_v figures that R9 printed for shunt_on_mismatch and shunt_full_mismatch, read from its run logs.
@@ -127,31 +128,32 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 
 ### CI cost
 
-R18, a clean-clone run on two cores, took 120.1 minutes and 233.5 CPU minutes (the real and user times of `time bash .ci/run`). That is at the two-hour bound of a two-core machine with nothing in hand, and over the aim of 200 CPU minutes, so the cost stands on the pending list. No run on eight cores followed R18. R15 took 95.9 minutes and 450.3 CPU minutes on eight cores with other runs loading the machine, and R9, before the model and antenna benches, took 38.7 minutes and 272.1 CPU minutes on eight cores, against the aim of 30 minutes. The antenna run alone took 32.3 minutes in R18 and about 47 minutes in R15, so no ordering of the runs can end CI within 30 minutes on eight cores.
+R19, the last clean-clone run, took 43.7 minutes on eight cores and 215.8 CPU minutes (the real and user times of `time bash .ci/run`), against an aim of 30 minutes and 200 CPU minutes, so the cost stands on the pending list. R18, the run before the wake35 deck stopped after its set window, took 120.1 minutes and 233.5 CPU minutes on two cores, 3 s past the two-hour bound of a two-core machine. With the wake35 runs cut to 5.2 of 9.4 us, as R19's bench times show (37.3 against 71.0 minutes for the whole wake runs), R18's 64.9 wake35 minutes fall to about 36, so a two-core run should now take about 205 CPU minutes and 104 minutes; that is an estimate, and no two-core run followed the change. On eight cores the antenna run starts 11 minutes in, behind the locked rows' runs, and takes 29.4 minutes, so it ends every run.
 
-The table is R18's. Each bench's time is the sum over its ngspice runs, from the deck's writing to the log's last write, with two runs at a time on two cores, and the start and end are minutes into the sign-off run.
+The table is R19's. Each bench's time is the sum over its ngspice runs, from the deck's writing to the log's last write, with up to eight runs at a time on eight cores, and the start and end are minutes into the sign-off run. R18's times on two cores are beside them.
 
-| bench | runs | minutes | start | end |
-|---|---|---|---|---|
-| wake35 (stretch rows only) | 3 | 64.9 | 42.4 | 85.5 |
-| wake | 3 | 62.0 | 0.0 | 41.7 |
-| antenna | 1 | 32.3 | 74.6 | 106.9 |
-| storage | 103 | 15.6 | 105.8 | 114.3 |
-| harvest | 3 | 14.5 | 89.9 | 104.4 |
-| model (its own command) | 3 | about 9.6 | | |
-| rect_eff | 3 | 7.9 | 35.3 | 43.2 |
-| rect | 3 | 7.4 | 27.9 | 35.3 |
-| trip | 53 | 7.3 | 20.3 | 27.9 |
-| rect, cut-short fault | 3 | 7.2 | 114.9 | 119.2 |
-| common | 1 | 4.4 | 85.5 | 89.9 |
-| shunt_dc, startup, the startup and latch faults, shunt_loop, idle | 117 | 4.0 | | |
-| DRC, LVS and extraction of both drawn cells, and the two cells' configurations | | under 1 | | |
+| bench | runs | minutes | start | end | minutes in R18 |
+|---|---|---|---|---|---|
+| wake | 3 | 71.0 | 0.0 | 24.2 | 62.0 |
+| wake35 (stretch rows only) | 3 | 37.3 | 5.5 | 18.1 | 64.9, before the stop |
+| antenna | 1 | 29.4 | 11.0 | 40.4 | 32.3 |
+| storage | 103 | 13.9 | 19.4 | 24.4 | 15.6 |
+| harvest | 3 | 13.2 | 17.0 | 22.5 | 14.5 |
+| trip | 53 | 10.4 | 0.0 | 2.2 | 7.3 |
+| rect | 3 | 10.2 | 2.1 | 5.8 | 7.4 |
+| model (its own command, timed in R18 only) | 3 | | | | about 9.6 |
+| rect_eff | 3 | 8.6 | 2.2 | 7.6 | 7.9 |
+| common | 1 | 4.8 | 12.2 | 17.0 | 4.4 |
+| rect, cut-short fault | 3 | 4.3 | 40.4 | 43.2 | 7.2 |
+| shunt_dc, startup, the startup and latch faults, shunt_loop, idle | 117 | 2.9 | | | 4.0 |
+| DRC, LVS and extraction of both drawn cells, and the two cells' configurations | | under 1 | | | under 1 |
 
-The nine whole-macro runs at 2.45 GHz (wake, wake35, antenna, common and harvest) take 178 of the 233.5 CPU minutes. Each wake run steps about 630 thousand times through 9.4 us of RF at 3.6 Newton iterations a step, and 88% of its time is device evaluation. Four attempts are recorded with the design failures:
+The whole-macro runs at 2.45 GHz (wake, wake35, antenna, common and harvest) take 156 of R19's CPU minutes. Each wake run steps about 630 thousand times through 9.4 us of RF at 3.6 Newton iterations a step, and 88% of its time is device evaluation. Five attempts are recorded with the design failures:
 - the rect and harvest runs average over 0.4 to 1.2 us of a run started from a swept probe, in place of 1 to 2 us;
 - the probe leaves the rect and harvest decks before their transients;
 - every deck is solved with KLU, which took a fifth off a slice but nothing measurable off the whole wake runs;
-- a study of the RF solver (R17) found no cheaper setting: larger steps are rejected more often and take longer, and a looser reltol moves the detector output difference by 3 to 10%.
+- a study of the RF solver (R17) found no cheaper setting: larger steps are rejected more often and take longer, and a looser reltol moves the detector output difference by 3 to 10%;
+- the wake35 deck stops after its set window when WAKE never passed half its rail there, since such a run can give no figure.
 
 The shunt's 40 HBT instances take a third of every whole-macro step (R17). They are what keeps the shunt's trip sigma near 10 mV, because the kit draws HBT area mismatch once an instance, so the cost stays open until the shunt's reference is redesigned with fewer devices.
 

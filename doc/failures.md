@@ -163,3 +163,6 @@ A fourth attempt at the CI cost looked for a cheaper solver setting for the 2.45
 - The same detector run at smaller steps gave 22.29 mV (Gear, 5 ps), 23.30 mV (Gear, 10 ps), 22.74 mV (trapezoidal, 10 ps) and 23.20 mV (trapezoidal, 20 ps). Gear at 20 ps therefore reads the detector output difference about 6% above a converged step, which puts the wake rows' figures on the optimistic side by that much, and the model's error against a converged step at 5 to 7% in place of 11.7%. The trapezoidal rule at 20 ps would halve that error at the same cost, but it was not taken in this attempt, because every RF figure would move and the benches keep the solver that their recorded runs used.
 
 The device evaluations per step are the cost, and the shunt's 40 HBT instances take a third of them: a 1.6 us slice of the typical wake bench took 237 s, and 163 s with each side of the shunt's reference as one instance with a multiplier (m=8 and m=32), in a copy of the netlist that is not committed (R17). That copy solves the same circuit in the same 386 thousand iterations, but only without mismatch: the kit draws HBT area mismatch once an instance, so the 40 instances are what keeps the shunt's trip sigma near 10 mV, and one instance a side would give each side the whole 10% of one draw. A clean-clone run on two cores after this attempt (R18) took 120.1 minutes and 233.5 CPU minutes, at the two-hour bound. The cost stays open until the shunt's reference is redesigned with fewer devices.
+
+## The -35 dBm runs simulated a window that could not count
+The clean-clone run on two cores (R18) ended 3 s past two hours. Its three wake35 runs took 64.9 of its 233.5 CPU minutes, and in each of them WAKE stayed under 0.1 mV through the set window, so the measure printed no figure, and the 4.2 us of the clear window after it were simulated for nothing. The wake35 deck now runs to the end of the set window first and stops there when WAKE never passed half its rail, since such a run cannot end the window within 10% of its high rail; any other run is made again over the whole 9.4 us. The settle measure reads its windows in order and stops at the first that ends in the wrong state, and a run that ends inside a window still fails. On R18's files it gives the same figures for every wake, antenna and common run, and the typical wake35 run took 14.5 CPU minutes with nothing beside it (`signoff sim signoff/wurx.toml wake35 --corner typ`), against 21.6 minutes for each whole wake35 run in R18 with two runs on two cores, with the stretch rows not measured as before. The clean-clone run after it (R19) took 43.7 minutes on eight cores and 215.8 CPU minutes, with its three wake35 runs at 37.3 of them against 71.0 for the three wake runs.
