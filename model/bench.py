@@ -169,10 +169,10 @@ def compared_dbm(path=os.path.join(ROOT, "benches", "detector_diff.spice")):
 
 
 # TRANSISTOR RUN
-# The detector_diff bench's own deck: -30 dBm on A from 0.1 us, B silent. vd is averaged over
-# two late windows, and the run counts only when they agree.
+# The detector_diff bench's own deck: one branch power on A from 0.1 us, B silent. vd is
+# averaged over two late windows, and the run counts only when they agree.
 def transistors(folder, header, netlist):
-    path = bench_deck(folder, "detector_diff", "WURX model comparison, -30 dBm on branch A",
+    path = bench_deck(folder, "detector_diff", "WURX model comparison, power on branch A",
                       header, netlist)
     log = spice.run(path, folder, "detector_diff.log")
     where = os.path.join(folder, "detector_diff.log")
