@@ -7,7 +7,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1
 export PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists layouts layout-plots schematic-plots plots test unit signoff pending wake-starts common-corners harvest-0dbm offset-300 crossings bias noise sensitivity threshold-split antenna-banks absmax
+.PHONY: all netlists layouts layout-plots schematic-plots plots test unit signoff pending wake-starts common-corners harvest-0dbm offset-300 crossings bias noise sensitivity threshold-split antenna-banks absmax slice
 
 # MAIN JOB
 all: netlists layouts
@@ -146,3 +146,8 @@ bias: netlists
 # The input-referred noise estimate, which no binding row asks signoff run for
 noise: netlists layouts
 	signoff sim signoff/wurx.toml noise --corner typ --out build/signoff/noise
+
+# A 0.3 us slice of the typical wake bench, whose analysis time gauges the cost of a whole-macro step
+slice: netlists layouts
+	signoff sim signoff/wurx.toml wake_slice --corner typ --samples 0 --out build/signoff/slice
+	grep 'Total analysis time' build/signoff/slice/spec/wake_slice/typ/run.log
