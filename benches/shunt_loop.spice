@@ -1,69 +1,166 @@
-shunt_loop: storage-node shunt regulator, loop gain broken at SENSE with the board capacitor
+shunt_loop: storage-node shunt regulator, loop broken at every path from VSTORE into vlimit
 
 .include board.spice
 
+* NORTON FITS
+* The storage bench's fits at -10 and 0 dBm, picked by the same rule
+.param fitset = {vdd < 1.14 ? -1 : (vdd > 1.26 ? 1 : 0)}
+.param i10 = {fitset < 0 ? 12.76u : (fitset > 0 ? 17.95u : 15.16u)}
+.param i0 = {fitset < 0 ? 100.87u : (fitset > 0 ? 108.83u : 104.69u)}
+.param r10 = {fitset < 0 ? 126.9k : (fitset > 0 ? 117.7k : 120.0k)}
+.param r0 = {fitset < 0 ? 129.5k : (fitset > 0 ? 119.0k : 131.6k)}
+
 * RECTIFIER MODEL
-* Norton model of dickson4 behind match_rfh, from runs into 1.2 V and 1.32 V at typical:
-* 15.2 uA at 1.2 V with 119 kohm output resistance at -10 dBm, 104.7 uA with 132 kohm at 0 dBm.
-.param irect=15.2u rrect=119k
-irect 0 vdd {irect + 1.2/rrect}
-rrect vdd 0 {rrect}
+.param plevel=-10
+.param irect={plevel < -5 ? i10 : i0} rrect={plevel < -5 ? r10 : r0}
+irect 0 vstore {irect + 1.2/rrect}
+rrect vstore 0 {rrect}
 
 * STORAGE NODE
-con vdd 0 10p $ decoupling inside dickson4
-xstore vdd 0 cstore
+* The active part is left out. It draws about 1.2 uA, which would lower the shunt's current a
+* little, and its supply capacitance is not modelled here.
+con vstore 0 10p $ decoupling inside dickson4
+xwstore vstore 0 cparasitic c=50f
+xstore vstore board cstore
+rboard board 0 1m $ 1 Tohm takes the board capacitor off
 
 * LOOP BREAK
-lbreak vdd sense 1e6
-cinject inject sense 1
-vinject inject 0 dc 0 ac 1
-xshunt vdd sense 0 vlimit
+* vlimit hangs on its own node x, held by vhold, which carries the injection. Its whole current
+* into VDD and SENSE, capacitive parts included, is copied out of the storage node, so the loop
+* gain is -v(vstore)/v(x). x is held where the storage node comes to the same voltage, which is
+* then an operating point of the closed loop.
+.param guess=0 vop=1.45 bset=0.9 eset=0.1 gset=0.5
+vhold x 0 dc {vop} ac 1
+.if (guess == 1)
+.nodeset v(xshunt.b)={bset} v(xshunt.e)={eset} v(xshunt.g)={gset}
+.endif
+vsupply x supply 0
+vsense x sense 0
+xshunt supply sense 0 vlimit
+fsupply vstore 0 vsupply 1
+fsense vstore 0 vsense 1
 
-* STARTING GUESS
-* The linear model would reach 15 V open-circuit, and without a guess the operating point fails
-* at slow and fast. 1 Tohm from every node, 1 pA per volt, and a guess near regulation settle it.
+* vlimit's nodes carry nA, so every node gets 1 Tohm (1 pA per volt) to ground.
 .option rshunt=1e12
-.nodeset v(vdd)=1.27 v(xshunt.g)=0.6
 
 .control
-* -10 DBM
-* The phase is unwrapped from +180 or -180 at DC, so it is brought into -360 to 0 before use.
-ac dec 40 0.1 100meg
-let loop = -v(vdd)/v(sense)
-let loopdb = db(loop)
-let phase = 180/pi*cph(loop)
-meas ac crossing when loopdb=0 fall=1
-if length(crossing) > 0
-  meas ac phase_c find phase at=crossing
-  if phase_c > 0
-    let phase_c = phase_c - 360
-  end
-  set margin_low = "$&phase_c"
-end
-unlet crossing
+define lower(x, y) ((x + y - abs(x - y))/2)
+set failed = 0
+set board_margin = 360
+set chip_margin = 360
+set margins = 0
+foreach level -10 0
+  alterparam plevel = $level
+  alterparam guess = 0
+  alterparam vop = 1.45
+  reset
 
-* 0 DBM
-alterparam irect=104.7u
-alterparam rrect=132k
-reset
-ac dec 40 0.1 100meg
-let loop = -v(vdd)/v(sense)
-let loopdb = db(loop)
-let phase = 180/pi*cph(loop)
-meas ac crossing when loopdb=0 fall=1
-if length(crossing) > 0
-  meas ac phase_c find phase at=crossing
-  if phase_c > 0
-    let phase_c = phase_c - 360
+  * OPERATING POINT
+  * A sweep of the held node down from 1.45 V, as in shunt_dc, finds where the storage node
+  * comes near it. Operating points of the held shunt, each started from the sweep's b, e and g
+  * there, then close the gap by the secant method. The gap moves by about 3 V per mV of x and
+  * is read to a few mV, so a gap under 10 mV, under 0.1 uA of shunt current, counts as closed.
+  * An operating point of the closed loop itself failed to converge at fast and 0 dBm.
+  dc vhold 1.45 1.0 -1m
+  let gap = v(vstore) - v(x)
+  meas dc vop when gap=0 cross=1
+  if length(vop) > 0
+    meas dc bset find v(xshunt.b) when gap=0 cross=1
+    meas dc eset find v(xshunt.e) when gap=0 cross=1
+    meas dc gset find v(xshunt.g) when gap=0 cross=1
+    set swept = $&vop
+    alterparam bset = $&bset
+    alterparam eset = $&eset
+    alterparam gset = $&gset
+    alterparam guess = 1
+    set x_old = $swept
+    alterparam vop = $x_old
+    reset
+    op
+    let gap_old = v(vstore) - v(x)
+    set gap_old = $&gap_old
+    let x_new = $x_old - 0.2m
+    set x_new = $&x_new
+    set steps = 0
+    set gap_new = 1
+    while $steps < 8
+      alterparam vop = $x_new
+      reset
+      op
+      let gap_new = v(vstore) - v(x)
+      set gap_new = $&gap_new
+      if abs(gap_new) lt 10m or abs(gap_new - $gap_old) lt 10u
+        break
+      end
+      let x_next = $x_new - $gap_new*($x_new - $x_old)/($gap_new - $gap_old)
+      set x_old = $x_new
+      set gap_old = $gap_new
+      set x_new = $&x_next
+      let steps = $steps + 1
+      set steps = $&steps
+    end
+    let ratio_dc = v(xshunt.b)/v(x)
+    set ratio_dc = $&ratio_dc
+    let ishunt = i(vsupply) + i(vsense)
+    echo "level $level dBm: held at $x_new V (swept $swept V), storage node off by $gap_new V, shunt $&ishunt A"
+    if abs($gap_new) gt 10m
+      set failed = 1
+      echo "level $level dBm: no operating point of the closed loop"
+    end
+
+    * BREAK CHECK
+    * At 0.1 Hz the tap must follow the held node by the divider's DC ratio. The DC ratio is
+    * about 0.5% lower, because the bases on the tap draw a current through the divider that
+    * changes little with the tap's voltage.
+    ac lin 1 0.1 0.1
+    let ratio_ac = mag(v(xshunt.b)/v(x))
+    let break_error_pct = 100*abs(ratio_ac/$ratio_dc - 1)
+    if $level = -10
+      echo "divider_ratio = $ratio_dc"
+      echo "break_ratio = $&ratio_ac"
+      echo "break_error_pct = $&break_error_pct"
+    end
+
+    * LOOP GAIN, BOARD AND ON-CHIP CAPACITANCE
+    * The phase is unwrapped from +180 or -180 at DC, so it is brought into -360 to 0 before use.
+    foreach board 1m 1e12
+      alter rboard = $board
+      ac dec 40 0.1 100meg
+      let loop = -v(vstore)/v(x)
+      let loopdb = db(loop)
+      let phase = 180/pi*cph(loop)
+      meas ac crossing when loopdb=0 fall=1
+      if length(crossing) > 0
+        meas ac phase_c find phase at=crossing
+        if phase_c > 0
+          let phase_c = phase_c - 360
+        end
+        let margin = 180 + phase_c
+        echo "level $level dBm, rboard $board: crossing $&crossing Hz, margin $&margin degrees"
+        if $board = 1m
+          let board_margin = lower($board_margin, margin)
+          set board_margin = $&board_margin
+        else
+          let chip_margin = lower($chip_margin, margin)
+          set chip_margin = $&chip_margin
+        end
+        let margins = $margins + 1
+        set margins = $&margins
+      end
+      unlet crossing
+    end
+  else
+    set failed = 1
+    echo "level $level dBm: no operating point in the sweep"
   end
-  set margin_high = "$&phase_c"
 end
 
-if $?margin_low
-  if $?margin_high
-    let phase_margin_deg = 180 + min($margin_low, $margin_high)
-    echo "phase_margin_deg = $&phase_margin_deg"
-  end
+* Both levels with both capacitances must have crossed
+if $failed = 0 and $margins = 4
+  let phase_margin_deg = $board_margin
+  let onchip_phase_margin_deg = $chip_margin
+  echo "phase_margin_deg = $&phase_margin_deg"
+  echo "onchip_phase_margin_deg = $&onchip_phase_margin_deg"
 end
 .endc
 .end

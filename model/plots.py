@@ -129,7 +129,7 @@ def storage(runs, folder):
         axis.plot([t * 1e3 for t in time], vstore, label=corner, linewidth=0.8)
     for level in (1.08, 1.32):
         axis.axhline(level, color="grey", linewidth=0.5)
-    axis.set_xlabel("time (ms); -10 dBm, 0 dBm from 12 ms, -10 dBm from 14 ms")
+    axis.set_xlabel("time (ms); -10 dBm, 0 dBm from 4 ms after 1.2 V, -10 dBm 2 ms later")
     axis.set_ylabel("VSTORE (V), 100 nF")
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=8)

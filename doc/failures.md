@@ -166,3 +166,15 @@ The device evaluations per step are the cost, and the shunt's 40 HBT instances t
 
 ## The -35 dBm runs simulated a window that could not count
 The clean-clone run on two cores (R18) ended 3 s past two hours. Its three wake35 runs took 64.9 of its 233.5 CPU minutes, and in each of them WAKE stayed under 0.1 mV through the set window, so the measure printed no figure, and the 4.2 us of the clear window after it were simulated for nothing. The wake35 deck now runs to the end of the set window first and stops there when WAKE never passed half its rail, since such a run cannot end the window within 10% of its high rail; any other run is made again over the whole 9.4 us. The settle measure reads its windows in order and stops at the first that ends in the wrong state, and a run that ends inside a window still fails. On R18's files it gives the same figures for every wake, antenna and common run, and the typical wake35 run took 14.5 CPU minutes with nothing beside it (`signoff sim signoff/wurx.toml wake35 --corner typ`), against 21.6 minutes for each whole wake35 run in R18 with two runs on two cores, with the stretch rows not measured as before. The clean-clone run after it (R19) took 43.7 minutes on eight cores and 215.8 CPU minutes, with its three wake35 runs at 37.3 of them against 71.0 for the three wake runs.
+
+## A resumed storage run stopped on the HBTs
+The first rewrite of the storage bench paused its run when VSTORE first reached 1.2 V, stepped the power with alter and resumed. The resumed run stopped at once with 'timestep too small' on the shunt's HBTs in 31 of 50 typical samples. The bench now times its steps from a latch inside the circuit (a flag set at the first 1.2 V and a 1 V/s timer behind it), which drives the power level, and a run is only stopped at its end.
+
+## A comparison in a let line wrote a file
+`let crossed = v(vstore) > 1.2` in an ngspice control block redirects the output into a file named 1.2 and leaves the vector true. Comparisons in let lines are written with gt and lt.
+
+## An injection through 1 F broke the loop bench's KCL
+The whole break of the storage node first fed vlimit's node from an ideal copy of VSTORE through 1 MH and injected through 1 F. Above 10 kHz the AC solution put 52 V on the storage node for 124 uA, so the board capacitor carried amperes that no element supplied, and the loop never crossed 0 dB with the on-chip capacitance alone. vlimit's node is now held by an ideal source that carries the injection, and only the copy of vlimit's current joins it to the storage node.
+
+## A held shunt 0.9 mV off its operating point drew twice the current
+The shunt passes about 25 uA per mV near its trip, so a loop operating point read from DC sweeps of 1 mV and then 10 uV steps held vlimit 0.9 mV too high, and it drew 32.6 uA in place of 14.5 uA at -10 dBm, which moved the phase margin by 7 degrees. An operating point of the closed loop itself, started from the sweep's b, e and g, agreed at typical and slow but did not converge at fast and 0 dBm. The shunt_loop bench now holds vlimit where the storage node comes within 10 mV of it (under 0.1 uA of shunt current), found by the secant method on held operating points started from the sweep's b, e and g, and it prints no margin when that fails.
