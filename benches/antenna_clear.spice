@@ -13,11 +13,11 @@ venvm envm 0 pwl(0 0 0.5u 0 0.52u 1)
 .include antenna_stimulus.spice
 
 * START ON THE IDENTIFIER
-* The detector outputs start where the identifier holds them at the end of the set run at
-* typical (OUTA_IC and OUTB_IC below VDD), so that this run need not repeat the set. That
-* difference lies above the rising trip, so the latch starts high. The lead-in must end
+* The detector outputs start where the identifier held them at the end of the typical set run
+* on commit f89da0d (0.83044 and 0.85759 V at 1.2 V), so that this run need not repeat the set.
+* That difference lies above the rising trip, so the latch starts high. The lead-in must end
 * with WAKE high, and the bench prints how far the difference moved over it.
-.param outa_drop=OUTA_DROP outb_drop=OUTB_DROP
+.param outa_drop=0.3696 outb_drop=0.3424
 .ic v(xdut.xactive.outa)={vdd - outa_drop} v(xdut.xactive.outb)={vdd - outb_drop}
 .nodeset v(wake)={vdd} v(xdut.xactive.xcmp.decision)={vdd}
 

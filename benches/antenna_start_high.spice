@@ -14,7 +14,7 @@ venvm envm 0 dc 1
 .include antenna_stimulus.spice
 
 * START ON THE IDENTIFIER
-.param outa_drop=OUTA_DROP outb_drop=OUTB_DROP
+.param outa_drop=0.3696 outb_drop=0.3424
 .ic v(xdut.xactive.outa)={vdd - outa_drop} v(xdut.xactive.outb)={vdd - outb_drop}
 .nodeset v(wake)={vdd} v(xdut.xactive.xcmp.decision)={vdd}
 
