@@ -7,7 +7,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1
 export PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists layouts layout-plots schematic-plots plots test unit signoff pending wake-starts common-corners harvest-0dbm offset-300 crossings bias noise sensitivity threshold-split antenna-banks absmax slice
+.PHONY: all netlists layouts layout-plots schematic-plots plots test unit signoff pending wake-starts common-corners harvest-0dbm offset-300 crossings bias noise sensitivity threshold-split antenna-banks absmax slice overvoltage
 
 # MAIN JOB
 all: netlists layouts
@@ -151,3 +151,10 @@ noise: netlists layouts
 slice: netlists layouts
 	signoff sim signoff/wurx.toml wake_slice --corner typ --samples 0 --out build/signoff/slice
 	grep 'Total analysis time' build/signoff/slice/spec/wake_slice/typ/run.log
+
+# vlimit's operating point at 5 V at every corner, from which the datasheet names the devices past their rating
+# The deck has no supply, so signoff takes its corners one call at a time.
+overvoltage: netlists
+	for corner in typ slow fast; do \
+		signoff sim signoff/wurx.toml shunt_5v --corner $$corner --out build/signoff/overvoltage/$$corner || exit 1; \
+	done

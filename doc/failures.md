@@ -178,3 +178,30 @@ The whole break of the storage node first fed vlimit's node from an ideal copy o
 
 ## A held shunt 0.9 mV off its operating point drew twice the current
 The shunt passes about 25 uA per mV near its trip, so a loop operating point read from DC sweeps of 1 mV and then 10 uV steps held vlimit 0.9 mV too high, and it drew 32.6 uA in place of 14.5 uA at -10 dBm, which moved the phase margin by 7 degrees. An operating point of the closed loop itself, started from the sweep's b, e and g, agreed at typical and slow but did not converge at fast and 0 dBm. The shunt_loop bench now holds vlimit where the storage node comes within 10 mV of it (under 0.1 uA of shunt current), found by the secant method on held operating points started from the sweep's b, e and g, and it prints no margin when that fails.
+
+## Long NMOS diodes at 1 nA gave no PTAT step
+The first PTAT stack for the shunt's new reference used diode-connected LV NMOS at 1 nA. Their gate-source voltage was a few mV to 0.16 V, so they never saturated, and the difference of two such diodes was not proportional to temperature. The PTAT cells are PMOS with the bulk on the source.
+
+## A wide PMOS had the larger gate voltage at 1 nA
+In the first PTAT cells the wide device of each pair showed a larger threshold than the narrow one at 1 nA, so it needed the larger source-gate voltage and the cell's step had the wrong sign. The wide side of each cell is now twelve fingers of the follower's own width.
+
+## The reference's stack ran out of headroom at slow
+A Vbe plus a PTAT term of about 1.0 V, the sum for a flat trip, left under 0.1 V for the top source of the stack at ss and 0 C. A third divider resistor from the tap to VSS now scales the Vbe term, so the stack stays near 0.8 V.
+
+## A large pair on the divider tap leaked at 70 C
+A comparison device of 6400 um2 (a ratio of 64) on the divider tap leaked 0.5 to 1.8 nA through its gate and junctions at 70 C, against tap currents of a few nA. The top pair now has a ratio of 12.
+
+## The new reference had an off state from 3.0 to 3.4 V at ss
+With the output mirror at one unit, the unit sink on the comparison node gained on the mirror at high supply before the overvoltage clamp acted, and the shunt turned off. The mirror now gives two units against one, and the divider was retuned.
+
+## A wide LV shunt leaked too much at its gate floor
+A shunt gate held just under threshold by a replica needs a device whose current falls steeply below it. A 100u/0.5u pair of LV NMOS drew 54 uA at 1.0 V at typical with the gate at its floor, and a 20u/0.5u pair 129 nA at ff and 70 C with the gate at VSS. The shunt and its replica are sg13_hv_nmos, which leak pA at typical and 0.24 nA at ff and 70 C.
+
+## A capacitor into the amplifier's output alone could not give both speed and stability
+With the reference's 14 nA/V into the amplifier's output, the loop with the board capacitor needs about 15 pF there, which leaves the gate drive as slow as the old 34 pF gate. With 1.2 pF the loop had no phase margin and cycled between 1.12 and 1.43 V at 0 dBm. A lead feed on the PMOS mirror gate adds proportional gain up to 15 to 30 kHz without putting charge on that node.
+
+## The lead feed pulled a mirror source below VSS
+The lead capacitor placed straight on the mirror gate held that gate at VSS while VSTORE rose at 1 V/us on the on-chip capacitance alone, and the mirror's source was driven to -3.1 V in the model. A 1.36 Mohm rhigh in series with the capacitor limits that to -0.48 V.
+
+## A pull-down on the amplifier's output locked the shunt off
+A long PMOS against a copy of the reference current, meant to hold the amplifier's output low while the reference is unbiased, passed more than that copy from 1.2 V up, and VSTORE rose to 2.43 V with the shunt off. It was removed.
