@@ -149,8 +149,7 @@ noise: netlists layouts
 
 # A 0.3 us slice of the typical wake bench, whose analysis time gauges the cost of a whole-macro step
 slice: netlists layouts
-	signoff sim signoff/wurx.toml wake_slice --corner typ --samples 0 --out build/signoff/slice
-	grep 'Total analysis time' build/signoff/slice/spec/wake_slice/typ/run.log
+	bash -c 'time signoff sim signoff/wurx.toml wake_slice --corner typ --samples 0 --out build/signoff/slice'
 
 # vlimit's operating point at 5 V at every corner, from which the datasheet names the devices past their rating
 # The deck has no supply, so signoff takes its corners one call at a time.

@@ -8,6 +8,5 @@ WURX wake bench, its first 0.3 us, for timing a step of the whole macro
 
 .control
 tran 1n 0.3u 0 20p
-rusage totaltime
 .endc
 .end
