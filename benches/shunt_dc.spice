@@ -16,14 +16,16 @@ let ion = ibase + 50n
 * The full current is the rectifier's output at 0 dBm into 1.2 V (104.7 uA at typical), rounded up.
 let ifull = 110u
 
-meas dc on_v when ishunt=ion cross=1
-meas dc full_v when ishunt=ifull cross=1
+* meas prints its own result, so the crossings are measured under other names and each
+* figure is printed once.
+meas dc on_at when ishunt=ion cross=1
+meas dc full_at when ishunt=ifull cross=1
 
-if length(on_v) > 0
-  echo "on_v = $&on_v"
+if length(on_at) > 0
+  echo "on_v = $&on_at"
 end
-if length(full_v) > 0
-  echo "full_v = $&full_v"
+if length(full_at) > 0
+  echo "full_v = $&full_at"
 end
 
 * LEAST CURRENT FROM 1.32 V TO 5 V AND BACK

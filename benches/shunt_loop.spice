@@ -56,11 +56,11 @@ foreach level -10 0
   reset
 
   * OPERATING POINT
-  * A sweep of the held node down from 1.45 V, as in shunt_dc, finds where the storage node
-  * comes near it. Operating points of the held shunt, each started from the sweep's b, e and g
-  * there, then close the gap by the secant method. The gap moves by about 3 V per mV of x and
-  * is read to a few mV, so a gap under 10 mV, under 0.1 uA of shunt current, counts as closed.
-  * An operating point of the closed loop itself failed to converge at fast and 0 dBm.
+  * A sweep of the held node down from 1.45 V, as in shunt_dc, brackets the point where the
+  * storage node comes to the held voltage within 1 mV. Operating points of the held shunt, each
+  * started from the sweep's b, e and g there, then halve the bracket. The gap moves by volts
+  * per mV of x, since the amplifier integrates, so a gap under 10 mV, under 0.1 uA of shunt
+  * current, counts as closed.
   dc vhold 1.45 1.0 -1m
   let gap = v(vstore) - v(x)
   meas dc vop when gap=0 cross=1
@@ -73,34 +73,32 @@ foreach level -10 0
     alterparam eset = $&eset
     alterparam gset = $&gset
     alterparam guess = 1
-    set x_old = $swept
-    alterparam vop = $x_old
-    reset
-    op
-    let gap_old = v(vstore) - v(x)
-    set gap_old = $&gap_old
-    let x_new = $x_old - 0.2m
-    set x_new = $&x_new
-    set steps = 0
+    let x_low = vop - 1m
+    let x_high = vop + 1m
+    set x_low = $&x_low
+    set x_high = $&x_high
+    set x_new = $swept
     set gap_new = 1
-    while $steps < 8
+    set steps = 0
+    while $steps < 40
+      let x_mid = ($x_low + $x_high)/2
+      set x_new = $&x_mid
       alterparam vop = $x_new
       reset
       op
       let gap_new = v(vstore) - v(x)
       set gap_new = $&gap_new
-      if abs(gap_new) lt 10m or abs(gap_new - $gap_old) lt 10u
+      if abs(gap_new) lt 10m
         break
       end
-      let x_next = $x_new - $gap_new*($x_new - $x_old)/($gap_new - $gap_old)
-      set x_old = $x_new
-      set gap_old = $gap_new
-      set x_new = $&x_next
+      if gap_new gt 0
+        set x_low = $x_new
+      else
+        set x_high = $x_new
+      end
       let steps = $steps + 1
       set steps = $&steps
     end
-    let ratio_dc = v(xshunt.b)/v(x)
-    set ratio_dc = $&ratio_dc
     let ishunt = i(vsupply) + i(vsense)
     echo "level $level dBm: held at $x_new V (swept $swept V), storage node off by $gap_new V, shunt $&ishunt A"
     if abs($gap_new) gt 10m
@@ -109,9 +107,24 @@ foreach level -10 0
     end
 
     * BREAK CHECK
-    * At 0.1 Hz the tap must follow the held node by the divider's DC ratio. The DC ratio is
-    * about 0.5% lower, because the bases on the tap draw a current through the divider that
-    * changes little with the tap's voltage.
+    * At 0.1 Hz the tap must follow the held node by the divider's incremental DC ratio, taken
+    * from operating points 0.5 mV either side. The tap also feeds the HBTs through R2, so this
+    * ratio is not the resistors' plain ratio.
+    let x_side = $x_new + 0.5m
+    alterparam vop = $&x_side
+    reset
+    op
+    let b_up = v(xshunt.b)
+    set b_up = $&b_up
+    let x_side = $x_new - 0.5m
+    alterparam vop = $&x_side
+    reset
+    op
+    let ratio_dc = ($b_up - v(xshunt.b))/1m
+    set ratio_dc = $&ratio_dc
+    alterparam vop = $x_new
+    reset
+    op
     ac lin 1 0.1 0.1
     let ratio_ac = mag(v(xshunt.b)/v(x))
     let break_error_pct = 100*abs(ratio_ac/$ratio_dc - 1)

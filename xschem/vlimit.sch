@@ -96,10 +96,10 @@ N 3320 -300 3540 -300 {}
 C {sg13g2_pr/rhigh.sym} -600 -700 0 0 {name=R1 w=0.5u l=17440u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -600 -750 0 0 {name=p1 sig_type=std_logic lab=SENSE}
 C {lab_pin.sym} -600 -650 0 0 {name=p2 sig_type=std_logic lab=b}
-C {sg13g2_pr/rhigh.sym} -600 -380 0 0 {name=R2 w=0.5u l=29607u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} -600 -380 0 0 {name=R2 w=0.5u l=29880u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -600 -430 0 0 {name=p3 sig_type=std_logic lab=b}
 C {lab_pin.sym} -600 -330 0 0 {name=p4 sig_type=std_logic lab=x0}
-C {sg13g2_pr/rhigh.sym} -600 -60 0 0 {name=R3 w=0.5u l=54345u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} -600 -60 0 0 {name=R3 w=0.5u l=68530u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -600 -110 0 0 {name=p5 sig_type=std_logic lab=b}
 C {lab_pin.sym} -600 -10 0 0 {name=p6 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} -280 -700 0 0 {name=MP0 l=40u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -110,17 +110,17 @@ C {lab_pin.sym} -220 -700 0 1 {name=p10 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/rhigh.sym} -280 -380 0 0 {name=RB w=0.5u l=44000u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -280 -430 0 0 {name=p11 sig_type=std_logic lab=pb}
 C {lab_pin.sym} -280 -330 0 0 {name=p12 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 40 -700 0 0 {name=MP1 l=40u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 40 -700 0 0 {name=MP1 l=40u w=1u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 60 -650 0 0 {name=p13 sig_type=std_logic lab=nb}
 C {lab_pin.sym} -20 -700 0 0 {name=p14 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 60 -750 0 0 {name=p15 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 100 -700 0 1 {name=p16 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 40 -60 0 0 {name=MN0 l=200u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 -60 0 0 {name=MN0 l=200u w=0.5u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 60 -110 0 0 {name=p17 sig_type=std_logic lab=nb}
 C {lab_pin.sym} -20 -60 0 0 {name=p18 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 60 -10 0 0 {name=p19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 100 -60 0 1 {name=p20 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 -700 0 0 {name=MQ l=40u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 -700 0 0 {name=MQ l=40u w=1u ng=1 m=6 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 -650 0 0 {name=p21 sig_type=std_logic lab=x0}
 C {lab_pin.sym} 300 -700 0 0 {name=p22 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 380 -750 0 0 {name=p23 sig_type=std_logic lab=VDD}
@@ -145,17 +145,17 @@ C {lab_pin.sym} 380 210 0 0 {name=p37 sig_type=std_logic lab=x0}
 C {lab_pin.sym} 300 260 0 0 {name=p38 sig_type=std_logic lab=x0}
 C {lab_pin.sym} 380 310 0 0 {name=p39 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 260 0 1 {name=p40 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 680 -700 0 0 {name=MS1 l=40u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 -700 0 0 {name=MS1 l=40u w=1u ng=1 m=3 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 700 -650 0 0 {name=p41 sig_type=std_logic lab=y1}
 C {lab_pin.sym} 620 -700 0 0 {name=p42 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 700 -750 0 0 {name=p43 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 740 -700 0 1 {name=p44 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 680 -380 0 0 {name=MF1 l=20u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 -380 0 0 {name=MF1 l=20u w=1u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 700 -330 0 0 {name=p45 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 -380 0 0 {name=p46 sig_type=std_logic lab=x0}
 C {lab_pin.sym} 700 -430 0 0 {name=p47 sig_type=std_logic lab=y1}
 C {lab_pin.sym} 740 -380 0 1 {name=p48 sig_type=std_logic lab=y1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 680 -60 0 0 {name=MD1 l=20u w=12u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 -60 0 0 {name=MD1 l=20u w=24u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 700 -10 0 0 {name=p49 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 620 -60 0 0 {name=p50 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 700 -110 0 0 {name=p51 sig_type=std_logic lab=y1}
@@ -165,17 +165,17 @@ C {lab_pin.sym} 700 210 0 0 {name=p53 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 620 260 0 0 {name=p54 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 700 310 0 0 {name=p55 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 740 260 0 1 {name=p56 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -700 0 0 {name=MS2 l=40u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -700 0 0 {name=MS2 l=40u w=1u ng=1 m=3 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -650 0 0 {name=p57 sig_type=std_logic lab=y2}
 C {lab_pin.sym} 940 -700 0 0 {name=p58 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 1020 -750 0 0 {name=p59 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1060 -700 0 1 {name=p60 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -380 0 0 {name=MF2 l=20u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -380 0 0 {name=MF2 l=20u w=1u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -330 0 0 {name=p61 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 940 -380 0 0 {name=p62 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 1020 -430 0 0 {name=p63 sig_type=std_logic lab=y2}
 C {lab_pin.sym} 1060 -380 0 1 {name=p64 sig_type=std_logic lab=y2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -60 0 0 {name=MD2 l=20u w=12u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -60 0 0 {name=MD2 l=20u w=24u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -10 0 0 {name=p65 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 940 -60 0 0 {name=p66 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 1020 -110 0 0 {name=p67 sig_type=std_logic lab=y2}
@@ -185,46 +185,26 @@ C {lab_pin.sym} 1020 210 0 0 {name=p69 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 940 260 0 0 {name=p70 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1020 310 0 0 {name=p71 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1060 260 0 1 {name=p72 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1320 -700 0 0 {name=MS3 l=40u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1320 -700 0 0 {name=MS3 l=40u w=1u ng=1 m=3 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1340 -650 0 0 {name=p73 sig_type=std_logic lab=y3}
 C {lab_pin.sym} 1260 -700 0 0 {name=p74 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 1340 -750 0 0 {name=p75 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1380 -700 0 1 {name=p76 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1320 -380 0 0 {name=MF3 l=20u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1320 -380 0 0 {name=MF3 l=20u w=1u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1340 -330 0 0 {name=p77 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1260 -380 0 0 {name=p78 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 1340 -430 0 0 {name=p79 sig_type=std_logic lab=y3}
 C {lab_pin.sym} 1380 -380 0 1 {name=p80 sig_type=std_logic lab=y3}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1320 -60 0 0 {name=MD3 l=20u w=12u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1340 -10 0 0 {name=p81 sig_type=std_logic lab=x3}
-C {lab_pin.sym} 1260 -60 0 0 {name=p82 sig_type=std_logic lab=x3}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1320 -60 0 0 {name=MD3 l=20u w=24u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1340 -10 0 0 {name=p81 sig_type=std_logic lab=x4}
+C {lab_pin.sym} 1260 -60 0 0 {name=p82 sig_type=std_logic lab=x4}
 C {lab_pin.sym} 1340 -110 0 0 {name=p83 sig_type=std_logic lab=y3}
 C {lab_pin.sym} 1380 -60 0 1 {name=p84 sig_type=std_logic lab=y3}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1320 260 0 0 {name=MK3 l=200u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1340 210 0 0 {name=p85 sig_type=std_logic lab=x3}
+C {lab_pin.sym} 1340 210 0 0 {name=p85 sig_type=std_logic lab=x4}
 C {lab_pin.sym} 1260 260 0 0 {name=p86 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1340 310 0 0 {name=p87 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1380 260 0 1 {name=p88 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1640 -700 0 0 {name=MS4 l=40u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1660 -650 0 0 {name=p89 sig_type=std_logic lab=y4}
-C {lab_pin.sym} 1580 -700 0 0 {name=p90 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 1660 -750 0 0 {name=p91 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1700 -700 0 1 {name=p92 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1640 -380 0 0 {name=MF4 l=20u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1660 -330 0 0 {name=p93 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1580 -380 0 0 {name=p94 sig_type=std_logic lab=x3}
-C {lab_pin.sym} 1660 -430 0 0 {name=p95 sig_type=std_logic lab=y4}
-C {lab_pin.sym} 1700 -380 0 1 {name=p96 sig_type=std_logic lab=y4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1640 -60 0 0 {name=MD4 l=20u w=12u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1660 -10 0 0 {name=p97 sig_type=std_logic lab=x4}
-C {lab_pin.sym} 1580 -60 0 0 {name=p98 sig_type=std_logic lab=x4}
-C {lab_pin.sym} 1660 -110 0 0 {name=p99 sig_type=std_logic lab=y4}
-C {lab_pin.sym} 1700 -60 0 1 {name=p100 sig_type=std_logic lab=y4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1640 260 0 0 {name=MK4 l=200u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1660 210 0 0 {name=p101 sig_type=std_logic lab=x4}
-C {lab_pin.sym} 1580 260 0 0 {name=p102 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 1660 310 0 0 {name=p103 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1700 260 0 1 {name=p104 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1960 -700 0 0 {name=MS5 l=40u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1980 -650 0 0 {name=p105 sig_type=std_logic lab=y5}
 C {lab_pin.sym} 1900 -700 0 0 {name=p106 sig_type=std_logic lab=pb}
@@ -266,18 +246,20 @@ C {lab_pin.sym} 2540 260 0 0 {name=p134 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 2620 310 0 0 {name=p135 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2660 260 0 1 {name=p136 sig_type=std_logic lab=VSS}
 T {REFERENCE} -720 -960 0 0 0.3 0.3 {}
-T {the trip lies where b equals x4 plus the top pair's offset, which puts 1.32 x0 plus 1.91 times the PTAT stack on SENSE} -720 -900 0 0 0.2 0.2 {}
+T {the trip lies where b equals x4 plus the top pair's offset, which puts 1.25 x0 plus 1.84 times the PTAT stack on SENSE} -720 -900 0 0 0.2 0.2 {}
 T {DIVIDER} -720 600 0 0 0.3 0.3 {}
-T {R1 47M, R2 80M and R3 148M. R3 scales the Vbe term by 1 + R1/R3 and R2 scales the PTAT term, for a trip near 1.27 V that moves under 0.1 mV/K at tt} -720 660 0 0 0.2 0.2 {}
-T {R2 also feeds the HBTs, about 4 nA beside MQ's 3 nA} -720 700 0 0 0.2 0.2 {}
+T {R1 47M, R2 81M and R3 187M. R3 scales the Vbe term by 1 + R1/R3 and R2 scales the PTAT term, for a turn-on near 1.26 V that moves under 0.1 mV/K at tt} -720 660 0 0 0.2 0.2 {}
+T {R2 also feeds the HBTs, about 4 nA beside MQ's 6 nA} -720 700 0 0 0.2 0.2 {}
 T {BIAS} -720 740 0 0 0.3 0.3 {}
 T {RB 120M into MP0 (8u/40u) sets 8 nA, and every PMOS unit is 1u/40u, 1 nA. The PTAT pairs need no accurate current} -720 780 0 0 0.2 0.2 {}
-T {MP1 and MN0 (0.5u/200u, a unit) make the NMOS line. 200 um keeps MN0's Vgs near 0.1 to 0.2 V, because the long LV NMOS runs at a few mV of Vgs at 1 nA} -720 820 0 0 0.2 0.2 {}
-T {MQ (three units) holds x0 up, because with R2 alone the DC sweep at ss settled x0 near 0.2 V after a failed step} -720 860 0 0 0.2 0.2 {}
+T {MP1 and MN0 (0.5u/200u) are four units each and make the NMOS line. 200 um keeps MN0's Vgs near 0.1 to 0.2 V, because the long LV NMOS runs at a few mV of Vgs at 1 nA} -720 820 0 0 0.2 0.2 {}
+T {the NMOS line's error moves every sink at once, so it sets most of the trip sigma. Four units and three pairs at a ratio of three to one cut it about fourfold} -720 840 0 0 0.2 0.2 {}
+T {MQ (six units) holds x0 up. After a failed DC step the solver can leave the HBT diodes near 0.36 V, and with three units such a state lasted tens of mV} -720 860 0 0 0.2 0.2 {}
 T {Q1 to Q4, Nx=1 each: four draws of the 10% area mismatch give 1.3 mV on Vbe, selft=0 because self-heating is nil at nA} -720 900 0 0 0.2 0.2 {}
 T {PTAT STACK} -720 940 0 0 0.3 0.3 {}
-T {MS1 to MS5 (2u/40u) source two units into each y node, MK1 to MK4 (0.5u/200u) sink one unit from each x node} -720 980 0 0 0.2 0.2 {}
-T {MF1 to MF4 are 1u/20u followers and MD1 to MD4 are twelve 1u/20u fingers, so each pair lifts x by n Vt ln 12, about 70 mV} -720 1020 0 0 0.2 0.2 {}
+T {MS1 to MS3 (three units) source into y1 to y3 and MS5 (2u/40u) into y5. MK1 to MK3 (0.5u/200u) sink one unit from each x node, so each follower carries two} -720 980 0 0 0.2 0.2 {}
+T {MF1 to MF3 are two 1u/20u copies and MD1 to MD3 are 24 fingers of 1u/20u, so each pair lifts x by n Vt ln 24, about 97 mV} -720 1020 0 0 0.2 0.2 {}
+T {multiple units are m copies of one device, because a wide device does not carry its width in units (a single 4u MP1 moved the stack by 38 mV)} -720 1040 0 0 0.2 0.2 {}
 T {the K side is made of fingers of the follower's width, because a wide LV PMOS shows a higher |Vth| than a narrow one at 1 nA} -720 1060 0 0 0.2 0.2 {}
 T {MF5 (8u/5u) and MD5 (twelve 8u fingers) compare x4 with b. Their low Vsg keeps y5 0.1 V under VDD at ss and 0 C} -720 1100 0 0 0.2 0.2 {}
 T {OUTPUT} -720 1140 0 0 0.3 0.3 {}
@@ -372,22 +354,6 @@ N 1340 230 1340 210 {}
 N 1300 260 1260 260 {}
 N 1340 290 1340 310 {}
 N 1340 260 1380 260 {}
-N 1660 -670 1660 -650 {}
-N 1620 -700 1580 -700 {}
-N 1660 -730 1660 -750 {}
-N 1660 -700 1700 -700 {}
-N 1660 -350 1660 -330 {}
-N 1620 -380 1580 -380 {}
-N 1660 -410 1660 -430 {}
-N 1660 -380 1700 -380 {}
-N 1660 -30 1660 -10 {}
-N 1620 -60 1580 -60 {}
-N 1660 -90 1660 -110 {}
-N 1660 -60 1700 -60 {}
-N 1660 230 1660 210 {}
-N 1620 260 1580 260 {}
-N 1660 290 1660 310 {}
-N 1660 260 1700 260 {}
 N 1980 -670 1980 -650 {}
 N 1940 -700 1900 -700 {}
 N 1980 -730 1980 -750 {}
