@@ -29,16 +29,22 @@ rboard board 0 1m $ 1 Tohm takes the board capacitor off
 * into VDD and SENSE, capacitive parts included, is copied out of the storage node, so the loop
 * gain is -v(vstore)/v(x). x is held where the storage node comes to the same voltage, which is
 * then an operating point of the closed loop.
-.param guess=0 vop=1.45 bset=0.9 eset=0.1 gset=0.5
+* With closed set, x is joined to the storage node instead, so that an operating point of the
+* closed loop gives the voltage at which to hold it.
+.param guess=0 closed=0 vop=1.45 bset=0.9 eset=0.1 gset=0.5
+.if (closed == 1)
+vclose vstore x 0
+.else
 vhold x 0 dc {vop} ac 1
+fsupply vstore 0 vsupply 1
+fsense vstore 0 vsense 1
+.endif
 .if (guess == 1)
-.nodeset v(xshunt.b)={bset} v(xshunt.e)={eset} v(xshunt.g)={gset}
+.nodeset v(xshunt.b)={bset} v(xshunt.e)={eset} v(xshunt.g)={gset} v(vstore)={vop}
 .endif
 vsupply x supply 0
 vsense x sense 0
 xshunt supply sense 0 vlimit
-fsupply vstore 0 vsupply 1
-fsense vstore 0 vsense 1
 
 * vlimit's nodes carry nA, so every node gets 1 Tohm (1 pA per volt) to ground.
 .option rshunt=1e12
@@ -52,15 +58,17 @@ set margins = 0
 foreach level -10 0
   alterparam plevel = $level
   alterparam guess = 0
+  alterparam closed = 0
   alterparam vop = 1.45
   reset
 
   * OPERATING POINT
-  * A sweep of the held node down from 1.45 V, as in shunt_dc, brackets the point where the
-  * storage node comes to the held voltage within 1 mV. Operating points of the held shunt, each
-  * started from the sweep's b, e and g there, then halve the bracket. The gap moves by volts
-  * per mV of x, since the amplifier integrates, so a gap under 10 mV, under 0.1 uA of shunt
-  * current, counts as closed.
+  * A sweep of the held node down from 1.45 V, as in shunt_dc, finds where the storage node
+  * comes to the held voltage within 1 mV. An operating point of the closed loop, started from
+  * the sweep's b, e and g there, then gives the voltage at which x is held. The amplifier
+  * integrates, so the gap between the storage node and x moves by volts per mV of x. A gap that
+  * leaves the shunt's current within 5% of the rectifier's surplus counts as closed, since the
+  * loop gain then moves by 0.4 dB at most.
   dc vhold 1.45 1.0 -1m
   let gap = v(vstore) - v(x)
   meas dc vop when gap=0 cross=1
@@ -69,58 +77,45 @@ foreach level -10 0
     meas dc eset find v(xshunt.e) when gap=0 cross=1
     meas dc gset find v(xshunt.g) when gap=0 cross=1
     set swept = $&vop
+    alterparam vop = $&vop
     alterparam bset = $&bset
     alterparam eset = $&eset
     alterparam gset = $&gset
     alterparam guess = 1
-    let x_low = vop - 1m
-    let x_high = vop + 1m
-    set x_low = $&x_low
-    set x_high = $&x_high
-    set x_new = $swept
-    set gap_new = 1
-    set steps = 0
-    while $steps < 40
-      let x_mid = ($x_low + $x_high)/2
-      set x_new = $&x_mid
-      alterparam vop = $x_new
-      reset
-      op
-      let gap_new = v(vstore) - v(x)
-      set gap_new = $&gap_new
-      if abs(gap_new) lt 10m
-        break
-      end
-      if gap_new gt 0
-        set x_low = $x_new
-      else
-        set x_high = $x_new
-      end
-      let steps = $steps + 1
-      set steps = $&steps
-    end
+    alterparam closed = 1
+    reset
+    op
+    let x_closed = v(x)
+    let b_closed = v(xshunt.b)
+    let e_closed = v(xshunt.e)
+    let g_closed = v(xshunt.g)
+    set x_new = $&x_closed
+    alterparam vop = $&x_closed
+    alterparam bset = $&b_closed
+    alterparam eset = $&e_closed
+    alterparam gset = $&g_closed
+    alterparam closed = 0
+    reset
+    op
+    let gap_new = v(vstore) - v(x)
+    set gap_new = $&gap_new
     let ishunt = i(vsupply) + i(vsense)
+    let rrect_now = @rrect[resistance]
     echo "level $level dBm: held at $x_new V (swept $swept V), storage node off by $gap_new V, shunt $&ishunt A"
-    if abs($gap_new) gt 10m
+    if abs($gap_new) gt 0.05*abs(ishunt)*rrect_now
       set failed = 1
       echo "level $level dBm: no operating point of the closed loop"
     end
 
     * BREAK CHECK
-    * At 0.1 Hz the tap must follow the held node by the divider's incremental DC ratio, taken
-    * from operating points 0.5 mV either side. The tap also feeds the HBTs through R2, so this
-    * ratio is not the resistors' plain ratio.
-    let x_side = $x_new + 0.5m
-    alterparam vop = $&x_side
-    reset
-    op
-    let b_up = v(xshunt.b)
-    set b_up = $&b_up
-    let x_side = $x_new - 0.5m
-    alterparam vop = $&x_side
-    reset
-    op
-    let ratio_dc = ($b_up - v(xshunt.b))/1m
+    * At 0.1 Hz the tap must follow the held node by the divider's incremental DC ratio, from a
+    * sweep that starts at the held point and steps x by 1 mV. The tap also feeds the HBTs
+    * through R2, so this ratio is not the resistors' plain ratio. vlimit hangs on an ideally
+    * held node, so the check confirms what the netlist shows: no path from VSTORE reaches
+    * vlimit but the copied current.
+    let x_high = $x_new + 1m
+    dc vhold $x_new $&x_high 1m
+    let ratio_dc = (v(xshunt.b)[1] - v(xshunt.b)[0])/1m
     set ratio_dc = $&ratio_dc
     alterparam vop = $x_new
     reset

@@ -158,7 +158,9 @@ alter vpower dc = -10
 alter varmed dc = 0
 alter rboard = 1e12
 delete all
-tran $step 3m 0 $step uic
+* A first step of 20 us takes the node from 0 V past its range on 10 pF, and the HBTs then stop
+* the run at its first time point in some samples, so this case starts with 10 ns steps.
+tran 10n 3m 0 $step uic
 let onchip_high = wmax(v(vstore), time, 2m, 3m)
 let onchip_low = wmin(v(vstore), time, 2m, 3m)
 let high = upper(upper(v(vstore), v(xshunt.g)), upper(v(xshunt.b), upper(v(xshunt.e), 0)))
