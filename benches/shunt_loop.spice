@@ -102,7 +102,9 @@ foreach level -10 0
     let ishunt = i(vsupply) + i(vsense)
     let rrect_now = @rrect[resistance]
     echo "level $level dBm: held at $x_new V (swept $swept V), storage node off by $gap_new V, shunt $&ishunt A"
-    if abs($gap_new) gt 0.05*abs(ishunt)*rrect_now
+    * The closed loop also has false states far from the sweep's point, such as the shunt on at
+    * 0.72 V, so the held point must lie within 10 mV of where the sweep crossed.
+    if abs($gap_new) gt 0.05*abs(ishunt)*rrect_now or abs($x_new - $swept) gt 10m
       set failed = 1
       echo "level $level dBm: no operating point of the closed loop"
     end

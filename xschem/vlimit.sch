@@ -93,7 +93,7 @@ N 3540 -410 3540 -380 {}
 N 3540 -430 3540 -410 {}
 N 3540 -350 3540 -300 {}
 N 3320 -300 3540 -300 {}
-C {sg13g2_pr/rhigh.sym} -600 -700 0 0 {name=R1 w=0.5u l=17440u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} -600 -700 0 0 {name=R1 w=0.5u l=16790u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -600 -750 0 0 {name=p1 sig_type=std_logic lab=SENSE}
 C {lab_pin.sym} -600 -650 0 0 {name=p2 sig_type=std_logic lab=b}
 C {sg13g2_pr/rhigh.sym} -600 -380 0 0 {name=R2 w=0.5u l=29880u model=rhigh body=VSS spiceprefix=X b=0 m=1}
@@ -248,7 +248,7 @@ C {lab_pin.sym} 2660 260 0 1 {name=p136 sig_type=std_logic lab=VSS}
 T {REFERENCE} -720 -960 0 0 0.3 0.3 {}
 T {the trip lies where b equals x4 plus the top pair's offset, which puts 1.25 x0 plus 1.84 times the PTAT stack on SENSE} -720 -900 0 0 0.2 0.2 {}
 T {DIVIDER} -720 600 0 0 0.3 0.3 {}
-T {R1 47M, R2 81M and R3 187M. R3 scales the Vbe term by 1 + R1/R3 and R2 scales the PTAT term, for a turn-on near 1.26 V that moves under 0.1 mV/K at tt} -720 660 0 0 0.2 0.2 {}
+T {R1 46M, R2 81M and R3 187M. R3 scales the Vbe term by 1 + R1/R3 and R2 scales the PTAT term, for a full-current point near 1.245 V at typical, 1.265 V at fast that moves under 0.1 mV/K at tt} -720 660 0 0 0.2 0.2 {}
 T {R2 also feeds the HBTs, about 4 nA beside MQ's 6 nA} -720 700 0 0 0.2 0.2 {}
 T {BIAS} -720 740 0 0 0.3 0.3 {}
 T {RB 120M into MP0 (8u/40u) sets 8 nA, and every PMOS unit is 1u/40u, 1 nA. The PTAT pairs need no accurate current} -720 780 0 0 0.2 0.2 {}

@@ -205,3 +205,30 @@ The lead capacitor placed straight on the mirror gate held that gate at VSS whil
 
 ## A pull-down on the amplifier's output locked the shunt off
 A long PMOS against a copy of the reference current, meant to hold the amplifier's output low while the reference is unbiased, passed more than that copy from 1.2 V up, and VSTORE rose to 2.43 V with the shunt off. It was removed.
+
+## A lead feed through the reference's mirror turned the phase past -360 degrees
+The new reference delivers 1 to 2 nA into its output node, and its mirror nodes have poles near 300 Hz to 1 kHz. A lead capacitor on the mirror gate, with the mirror raised four times, took the loop's phase past -360 degrees below 1 kHz. A separate lead leg with a diamond buffer gave 59 to 95 degrees in the AC runs, but the storage run rang (31 mV of ripple at typical, a floor of 0.977 V at slow), because the lead path and the front end's path cancelled near 1 kHz. Any lead feed also puts 10 to 30 nA of DC on the output node, whose mismatch moves the trip by tens of mV. The gain now sits behind an integrating output node, where the integrator removes its offsets, and no lead feed is used.
+
+## A diode-stack gain stage latched the shunt on
+Three or four LV diodes from the gate held it near VDD at pA to nA, and the shunt came on at 0.6 V during a charge and held VSTORE there. A thick-oxide follower into R7, mirrored 1:2 onto the gate against R8, replaced it.
+
+## An output node that followed VDD fully turned the shunt on early
+With only the capacitor from VDD on the integrating node, the node followed VSTORE up during a charge, and the shunt came on at 0.5 to 0.6 V before the bias was up (0.53 V at fast). A second capacitor to VSS halves the feed, and the follower's thick-oxide threshold keeps the gate off below the range.
+
+## Short reference mirrors leaked into the output at fast
+MN1 and MN2 at 20 um length leaked enough at fast for MP4 to charge the output node at low supply. They are back at 200 um.
+
+## The start from 5 V left the storage node low
+Falling from 5 V, the charge on the output node's capacitors coupled down and VSTORE stayed at 0.77 to 0.84 V. A ceiling on the node (M59 and M58 from the replica's gate line), the clamp's pull-up moved onto the shunt gate and a weak feed M60 from the clamp fixed it. Without M60 the slow corner hung at 2.6 to 2.8 V, and with M60 at 0.5u/40u it fell to 0.81 V, so M60 is 0.5u/100u. This is the most sensitive part of the cell.
+
+## The gain stage's rest current rose with the storage voltage
+The replica floor puts the follower near 50 nA at rest, and its current is exponential in the floor, which follows the bias line and so VSTORE. vlimit draws 78, 96 and 135 nA at 1.0, 1.1 and 1.2 V at typical, so its current passes its 1.0 V value by 50 nA at 1.19 V at typical and 1.07 V at fast, below the 1.22 V that the shunt_on row holds, although the shunt device itself passes well under 1 nA there. A smaller floor follower (0.5u/1u) gave 1.239, 1.240 and 1.153 V at typical, slow and fast, and 0.5u/4u gave 1.246, 1.233 and 1.183 V but lost the least current above 1.32 V at slow and the fast storage run did not start. A floor follower of 0.7u/1u with a narrower ceiling gave 1.239 V at typical and 1.144 V at fast, and raised the fast storage peak from 1.301 to 1.315 V. None was taken, and the row stays open.
+
+## meas printed each trip twice
+A meas line in ngspice prints its own result, and the shunt_dc deck then echoed the same name, so each sample gave two on_v and two full_v values, and the trip sigma rows could not take a sigma. The crossings are measured under other names now, and each figure is printed once.
+
+## A loop operating point between two sweep steps did not converge
+With an integrating amplifier the gap between the storage node and the held node moves by volts per mV, and the held operating points of the secant and then the halving searches landed on states with the shunt off at typical and slow. shunt_loop now takes an operating point of the closed loop, started from the sweep's b, e and g, and holds vlimit at that voltage. A gap that leaves the shunt current within 5% of the surplus counts as closed. The divider ratio for the break check is the slope of a 1 mV sweep from the held point, because a tf analysis stopped ngspice with a segmentation fault.
+
+## The on-chip charge stopped at its first time point
+In about one sample in ten the charge from 0 V with only the on-chip capacitance stopped at its first time point with 'timestep too small' on an HBT, because a first step of 20 us took the node past its range on 10 pF. The case now starts with 10 ns steps.
