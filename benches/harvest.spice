@@ -42,10 +42,25 @@ xprobe probe probe 0 vlimit
 .endif
 vtarget target 0 {iprobe}
 
-* The operating point of the whole deck fails at slow without help, so the shunt gate gets a
-* guess and every node gets 1 Tohm.
+* The operating point of the whole deck fails at slow without help, so every node gets 1 Tohm.
 .option rshunt=1e12
-.nodeset v(xshunt.g)=0.5
+
+* The shunt's amplifier integrates, so an operating point from a guess on its gate alone leaves
+* it off balance, and the storage node then drifts for microseconds. Every node of the shunt
+* starts at the probe's value where the probe carried the surplus.
+.param guided=0 n_a1=0 n_b=0 n_ceiling=0 n_clampgate=0 n_e=0 n_f=0 n_g=0 n_k2=0 n_kb=0 n_ks=0
++ n_n1=0 n_nb=0 n_p1=0 n_pb=0 n_r1=0 n_x0=0 n_x1=0 n_x2=0 n_x4=0 n_y1=0 n_y2=0 n_y3=0 n_y5=0
++ n_z1=0 n_z2=0 n_z3=0 n_z4=0 n_z5=0
+.if (guided == 1)
+.nodeset v(xshunt.a1)={n_a1} v(xshunt.b)={n_b} v(xshunt.ceiling)={n_ceiling}
++ v(xshunt.clampgate)={n_clampgate} v(xshunt.e)={n_e} v(xshunt.f)={n_f} v(xshunt.g)={n_g}
++ v(xshunt.k2)={n_k2} v(xshunt.kb)={n_kb} v(xshunt.ks)={n_ks} v(xshunt.n1)={n_n1}
++ v(xshunt.nb)={n_nb} v(xshunt.p1)={n_p1} v(xshunt.pb)={n_pb} v(xshunt.r1)={n_r1}
++ v(xshunt.x0)={n_x0} v(xshunt.x1)={n_x1} v(xshunt.x2)={n_x2} v(xshunt.x4)={n_x4}
++ v(xshunt.y1)={n_y1} v(xshunt.y2)={n_y2} v(xshunt.y3)={n_y3} v(xshunt.y5)={n_y5}
++ v(xshunt.z1)={n_z1} v(xshunt.z2)={n_z2} v(xshunt.z3)={n_z3} v(xshunt.z4)={n_z4}
++ v(xshunt.z5)={n_z5}
+.endif
 
 .param vstart=1.26
 .ic v(vstore)={vstart} v(xrect.o3)={0.75*vstart} v(xrect.o2)={0.5*vstart} v(xrect.o1)={0.25*vstart}
@@ -57,11 +72,16 @@ let surplus = -i(vprobe)
 meas dc regulated when surplus=v(target) cross=1
 if length(regulated) > 0
   alterparam vstart = $&regulated
+  foreach node a1 b ceiling clampgate e f g k2 kb ks n1 nb p1 pb r1 x0 x1 x2 x4 y1 y2 y3 y5 z1 z2 z3 z4 z5
+    meas dc nodeval find v(xprobe.$node) when surplus=v(target) cross=1
+    alterparam n_$node = $&nodeval
+  end
+  alterparam guided = 1
 end
 alterparam probing = 0
 reset
 
-save vstore rfh xrect.x1 xrect.x2 xrect.x3 xrect.x4 xrect.o1 xrect.o2 xrect.o3 xshunt.m xshunt.g
+save vstore rfh xrect.x1 xrect.x2 xrect.x3 xrect.x4 xrect.o1 xrect.o2 xrect.o3 xshunt.g
 tran 20p 1.2u 0 20p
 meas tran early avg v(vstore) from=0.4u to=0.8u
 meas tran late avg v(vstore) from=0.8u to=1.2u
@@ -69,7 +89,7 @@ meas tran late avg v(vstore) from=0.8u to=1.2u
 * STRESS
 * The 1.5 V rating covers drain-source, gate-source and gate-drain. The rectifier's diodes have
 * the gate on the drain, so each one sees the voltage between its two nodes. Every vlimit node lies
-* between VSS and VSTORE, so VSTORE bounds its devices, and the shunt stack is taken pair by pair.
+* between VSS and VSTORE, so VSTORE bounds its devices, and the shunt device is taken pair by pair.
 let x1 = v(xrect.x1)
 let x2 = v(xrect.x2)
 let x3 = v(xrect.x3)
@@ -79,7 +99,6 @@ let o2 = v(xrect.o2)
 let o3 = v(xrect.o3)
 let top = v(vstore)
 let gate = v(xshunt.g)
-let mid = v(xshunt.m)
 let across = vecmax(abs(x1))
 let across = max(across, vecmax(abs(x1 - o1)))
 let across = max(across, vecmax(abs(o1 - x2)))
@@ -89,10 +108,7 @@ let across = max(across, vecmax(abs(x3 - o3)))
 let across = max(across, vecmax(abs(o3 - x4)))
 let across = max(across, vecmax(abs(x4 - top)))
 let across = max(across, vecmax(abs(top)))
-let across = max(across, vecmax(abs(top - mid)))
-let across = max(across, vecmax(abs(gate - mid)))
 let across = max(across, vecmax(abs(gate - top)))
-let across = max(across, vecmax(abs(mid)))
 let across = max(across, vecmax(abs(gate)))
 
 * Terminals against the VSS bulk of the rectifier NMOS. These are junctions, which the 1.5 V

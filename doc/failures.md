@@ -232,3 +232,6 @@ With an integrating amplifier the gap between the storage node and the held node
 
 ## The on-chip charge stopped at its first time point
 In about one sample in ten the charge from 0 V with only the on-chip capacitance stopped at its first time point with 'timestep too small' on an HBT, because a first step of 20 us took the node past its range on 10 pF. The case now starts with 10 ns steps.
+
+## The rect run drifted on the integrating shunt
+The rect and harvest benches start their 1.2 us transients at the voltage where a probe copy of vlimit carries the surplus, with a guess on the shunt gate alone. With the integrating amplifier the operating point left the integrator off balance, and the output drifted by 1.9 mV at typical and 2.8 mV at fast between the averaging windows, over the 1.6 mV that the settling check allows, and sat at 1.39 V at slow, so no row 5 figure was printed. The harvest deck also still read the old shunt stack's middle node. Both decks now start every node of the shunt at the probe's value where it carried the surplus, and the harvest deck takes the single shunt device pair by pair. That start did not mend the drift: the rect output still moved 1.7 mV at typical and 2.0 mV at fast and sat at 1.40 V at slow, and the harvest probe's operating point failed at slow. A 1.2 us run cannot show the integrating shunt settled, so row 5 and the harvest rows stay open.
