@@ -48,7 +48,8 @@ doc/plots/%_layout.png: build/layout/%.gds layout/png.py
 
 # Pictures of the schematics, committed. xschem writes SVG without a display, and
 # rsvg-convert (Debian package librsvg2-bin) makes the PNG. vlimit is left out because
-# its 40 bipolar instances need a picture well over 150 kB to stay readable.
+# its 59 devices spread over a sheet about 6600 units wide, which stays readable only
+# in a picture far larger than the others.
 SCHEMATIC_PLOTS := envdet_pair subtractor dickson4 iref schmitt
 
 schematic-plots: $(SCHEMATIC_PLOTS:%=doc/plots/%_schematic.png)

@@ -71,7 +71,7 @@ Review of the first whole circuit and of the changed plan
    * - 9
      - With 100 nF on the storage node and the shunt settled at -10 dBm, a step to 0 dBm drives VSTORE to 1.54 to 1.56 V and the step back pulls it to 1.01 to 1.04 V, because the shunt gate is slewed by about 15 nA on 34 pF.
      - serious
-     - Open. The shunt gate still has no large-signal path. Three attempts at a source and sink path driven from the reference are recorded with the design failures; the best peaked at 1.313 to 1.357 V but oscillated with the on-chip capacitance alone.
+     - Mended as row 20 below. Three earlier attempts at a source and sink path driven from the reference are recorded with the design failures; the best peaked at 1.313 to 1.357 V but oscillated with the on-chip capacitance alone.
      - The storage bench (``storage_peak``, ``storage_floor``) at every corner and over 50 samples at typical and at fast.
    * - 10
      - ``signoff run`` refused the rect and shunt_loop benches, which apply no corner supply, because the locked rows gave no reason, so row 5 and the shunt's phase margin were never judged in CI.
@@ -81,7 +81,7 @@ Review of the first whole circuit and of the changed plan
    * - 11
      - The shunt's trip spread over 50 samples with a sigma of 18 mV, and two samples missed each side of its 1.22 to 1.32 V window.
      - moderate
-     - The reference copies I2 1:1 into the gate, with an n1 diode of three pairs, and its emitter ratio is 8:320 on 8 and 32 instances, which lowers the trip's gain from both mirror and area mismatch. Over 50 samples the trip sigma is 10.1 mV (on) and 10.2 mV (full), against 12 mV aimed at, and every sample lies inside 1.252 to 1.303 V.
+     - First an emitter ratio of 8:320 on 40 HBT instances, with a trip sigma of 10.1 mV. The reference is now one Vbe on four instances plus three PMOS PTAT pairs (row 24), and the full-current point has a sigma of 3.9 mV at typical over 50 samples, with every sample at 1.231 to 1.288 V over the three corners (R21).
      - ``shunt_on_mismatch`` and ``shunt_full_mismatch`` over 50 samples.
    * - 12
      - The stress figure took the stage-4 diode's gate and drain against its bulk on VSS (1.71 to 1.80 V), which is not what the 1.5 V rating covers.
@@ -111,7 +111,7 @@ Review of the first whole circuit and of the changed plan
    * - 17
      - Hundreds of nA on the shunt gate do not hold a charge from 0 V at 0 dBm, which peaked at 1.351 to 1.354 V.
      - serious
-     - Open, as row 9.
+     - Mended as row 20.
      - The storage bench, sized on the charge from 0 V at 0 dBm at fast.
    * - 18
      - A fast part whose trip sits 2 sigma high peaks near 1.34 V on a step while every nominal row passes.
@@ -123,6 +123,71 @@ Review of the first whole circuit and of the changed plan
      - moderate
      - The antenna bench runs at -12 dBm at the antenna, stated in the deck, because lighter bank coupling (the detectors' drive pulled the tanks) cost about 1 dB more loss. Its banks give 4.05 dB of imbalance in the transient. The imbalance sweep starts at 1 dB.
      - Rows ``antenna_wake_set`` and ``antenna_wake_clear`` at typical in CI (2.17 and 2.61 us), and ``make sensitivity``, whose sweep from 1 to 10 dB holds the antenna bench's 4.05 dB as one more point.
+
+Review of the landed macro and of the storage-node plan
+-------------------------------------------------------
+
+Only the findings on the storage node, the shunt's reference and the cost of CI are taken up here. The findings on the decision chain, the model, the drawn macro and the duty-cycled version are not yet worked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - The shunt gate must move about 0.4 V between the -10 and 0 dBm surplus points, but the mirrors deliver 1 to 7 nA into 34 pF, so a step to 0 dBm peaked VSTORE at 1.59 V, the step back pulled it to 1.02 V, and a 0 dBm charge stalled.
+     - serious
+     - The 34 pF is gone. The shunt is a thick-oxide NMOS near weak inversion, which needs about 0.1 V of gate between the surplus points. The reference's output node integrates on two 7.4 pF capacitors, one to VDD and one to VSS, so it follows VSTORE by half at once, and a linear gain stage of up to 16 drives the gate. A replica clamp holds the integrator a little under the point where the gain stage starts.
+     - The storage rows at every corner: peaks of 1.271, 1.262 and 1.285 V at typical, slow and fast, floors of 1.200 V and ripple of 3.4, 7.4 and 0.6 mV (R21). Over 50 samples at typical and fast: peaks up to 1.279 and 1.314 V; one fast sample regulates just under 1.2 V at -10 dBm, so its floor and ripple are not printed, and those two rows stay open.
+   * - 21
+     - The storage bench used the typical Norton fit at every corner, stepped back while VSTORE was still above 1.32 V, and its comments gave a wrong charge time.
+     - moderate
+     - A Norton fit for each corner from rect_curve at -10, -6 and 0 dBm, steps timed from the first 1.2 V by a latch inside the bench, 4 ms to the step up and 2 ms to the step back, and the floor taken over the whole window after the step back.
+     - The storage bench at every corner in CI.
+   * - 22
+     - shunt_loop broke the loop only at SENSE, so paths from VDD stayed closed, and no case ran with only the on-chip capacitance.
+     - moderate
+     - vlimit hangs on a held node, and its whole supply current is copied out of the storage node. It is held at an operating point of the closed loop. A second case runs with only the on-chip capacitance.
+     - ``shunt_loop_phase_margin``, ``shunt_loop_onchip_phase_margin`` and ``shunt_loop_break`` at every corner: 93 degrees with the board capacitor and 127 with only the on-chip capacitance at typical and -10 dBm, 88 to 96 and 124 to 125 at fast (R21). The bench's search for the integrating loop's operating point still fails at typical and 0 dBm and at slow, so these rows stay open.
+   * - 23
+     - At the 1.59 V peak every device across the rail was over its rating, and a start from 5 V put up to 3.95 V on LV devices of the shunt.
+     - moderate
+     - The storage bench prints the largest voltage between any two of VSTORE, VSS, b, e and g over every case but the start from 5 V. The shunt is a thick-oxide device. The datasheet names the LV devices of the clamp and the reference that pass 1.5 V in the 5 V check, which is no operating condition.
+     - ``storage_device_voltage`` at every corner (1.271 to 1.349 V, R21), and ``make overvoltage`` for the datasheet.
+   * - 24
+     - The reference's 40 HBT instances took a third of every 2.45 GHz step, and CI on two cores reached the two-hour bound.
+     - serious
+     - One Vbe on four HBT instances plus three PMOS PTAT pairs, which gives a trip sigma of about 4 mV. A 0.3 us slice of the typical wake bench took 79.0 CPU seconds against 89.4 for the landed cell, run side by side (R20). The shunt's other devices keep much of that cost, because each device evaluation costs about the same.
+     - ``shunt_trip_sigma_on`` and ``shunt_trip_sigma_full`` over 50 samples, and the two-core clean-clone run in the README.
+   * - 31
+     - A relay fast path, a comparator that sources a fixed current above 1.30 V and sinks below 1.16 V, turns the storage node into a relaxation oscillator.
+     - serious
+     - No thresholds. The gate drive is linear in the error, with the capacitive feed from VSTORE and the replica clamp.
+     - ``storage_ripple`` at every corner and over 50 samples at typical and fast, and ``storage_onchip``.
+   * - 32
+     - A 60 nA sink takes about 230 us to bring the gate down after a step back from 0 dBm, and the excess drains the storage node to 1.05 to 1.09 V.
+     - serious
+     - The gain stage's pull-down is a resistor on the gate and the gate moves about 0.1 V, so the shunt follows the integrator within microseconds.
+     - ``storage_floor`` at every corner and over 50 samples at typical and fast: 1.200 V at every corner and in every measured sample (R21).
+   * - 33
+     - A 12 mV trip sigma leaves no room in the 1.22 to 1.32 V window for the loop's span and the step's overshoot.
+     - serious
+     - The trip sigma is about 4 mV, and the README writes the window as a ladder at every corner.
+     - ``shunt_trip_sigma_on`` and ``shunt_trip_sigma_full`` (6 mV or less), the shunt rows over 50 samples at typical and fast, and the storage rows.
+   * - 34
+     - The largest device voltage, read over the whole storage run, must fail at the start from 5 V.
+     - moderate
+     - That start is left out of ``max_device_v``. shunt_dc sweeps the same range statically.
+     - ``storage_device_voltage``.
+   * - 35
+     - The CI budget had no margin on two cores, and the 29-minute antenna run ended every run.
+     - moderate
+     - The antenna bench is three runs that go side by side: the set after the mirror image, the clear after the identifier from the detector outputs that the set run reached, and the mirror image from that same start. The README's budget has a line for every bench and the device count of each leaf.
+     - The clean-clone runs in the README: on six cores 63.5 minutes and 354 CPU minutes (R26), and the two-core run had not finished after 128 minutes (R22), so the cost stays open.
 
 Cases from the second reading of the plan
 -----------------------------------------

@@ -37,7 +37,7 @@ C {lab_pin.sym} 3950 -380 0 1 {name=l97 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 3760 -320 0 0 {name=l98 sig_type=std_logic lab=kb}
 C {lab_pin.sym} 3540 -430 0 1 {name=l99 sig_type=std_logic lab=VDD}
 T {M29 pulls kb to VDD with no bias present, and the stacked M42 and M44 keep its leakage low at 70 C} 3660 -560 0 0 0.2 0.2 {}
-T {M30 drives g up when kb falls, so the gate stays up where the mirrors starve it (from 3.7 V at fast)} 3460 -520 0 0 0.2 0.2 {}
+T {M30 pulls g up when kb falls, so the shunt stays on at high voltage whatever the reference and the gain stage do} 3460 -520 0 0 0.2 0.2 {}
 N 4220 -670 4220 -640 {}
 N 4220 -690 4220 -670 {}
 N 4160 -640 4180 -640 {}

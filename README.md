@@ -1,6 +1,6 @@
 # WURX: battery-free 2.45 GHz wake-up receiver for IHP SG13G2
 
-WURX is an analog macro for a 2.45 GHz IoT radio SoC. It decides whether a multicarrier identifier arrives on branch A rather than branch B, and asserts WAKE while it does. It needs no battery: an on-chip Dickson rectifier fills a storage node from a harvester port, and that node supplies the active part. Each branch has a subthreshold NMOS square-law detector, a PMOS-input subtractor takes their difference, and a current-mode Schmitt trigger turns the difference into WAKE. A beta-multiplier reference on rhigh biases the active part, and a shunt regulator holds the settled storage node inside the supply range while the harvester has power to spare. Every device is a device of the kit, and the board parts (L-matches, banks, divider, storage capacitor) are bench models.
+WURX is an analog macro for a 2.45 GHz IoT radio SoC. It decides whether a multicarrier identifier arrives on branch A rather than branch B, and asserts WAKE while it does. It needs no battery: an on-chip Dickson rectifier fills a storage node from a harvester port, and that node supplies the active part. Each branch has a subthreshold NMOS square-law detector, a PMOS-input subtractor takes their difference, and a current-mode Schmitt trigger turns the difference into WAKE. A beta-multiplier reference on rhigh biases the active part, and a shunt regulator holds the storage node inside the supply range while the harvester has power to spare. Every device is a device of the kit, and the board parts (L-matches, banks, divider, storage capacitor) are bench models.
 
 WAKE is low with no identifier and with equal tones on both branches. It rises when the identifier is on A and falls when it moves to B.
 
@@ -44,33 +44,40 @@ Rows 1 and 2 and every other bench that holds the detector pair or the subtracto
 | falling trip, 50 samples, lowest | 0 mV or more | 1.90 mV | | | extracted core | R9 |
 | falling trip, 300 samples, lowest | 0 mV or more | 1.84 mV | | | extracted core | R2 |
 | common antenna tone, time WAKE leaves its low band | 0 us | 0 us | 0 us | 0 us | extracted core | R9, R6 |
-| 4. current with no RF at 1.2 V | 1.6 uA or less | 1.24 uA | | | extracted core | R9 |
-| 5. rectifier into 240 kohm at -10 dBm | 1.2 V or more | 1.278 V | 1.266 V | 1.293 V | schematic | R9 |
+| 4. current with no RF at 1.2 V, whole macro | 1.6 uA, and 1.45 uA as a project row | 1.33 uA | | | extracted core | R21 |
+| 5. rectifier into 240 kohm at -10 dBm | 1.2 V or more | 1.246 V, not settled, open | 1.399 V, not settled, open | 1.248 V, not settled, open | schematic | R21 |
 | 6. reference start-up after a 10 us ramp | 50 us or less | 23.5 us | 27.1 us | 17.8 us | schematic | R9 |
 | reference start-up after a 10 ms ramp, from its end | 50 us or less | settled before the end | same | same | schematic | R9 |
 | reference loop gain, peak | 0.7 or less | 0.332 | 0.328 | 0.314 | schematic | R9 |
-| shunt loop phase margin | 45 degrees or more | 65.8 | 72.5 | 54.9 | schematic | R9 |
-| shunt turn-on voltage | 1.22 V or more | 1.270 V | 1.283 V | 1.225 V | schematic | R9 |
-| shunt full-current voltage | 1.32 V or less | 1.277 V | 1.290 V | 1.276 V | schematic | R9 |
-| shunt turn-on and full current, 50 samples | 1.22 to 1.32 V | 1.252 to 1.303 V | | | schematic | R9 |
-| shunt trip sigma, 50 samples | 12 mV or less (project aim) | 10.1 mV (turn-on), 10.2 mV (full) | | | schematic | R9 |
-| shunt's least current, 1.32 to 5 V and back | 105 uA or more | 220 uA | 203 uA | 207 uA | schematic | R9 |
+| shunt loop phase margin, board capacitor | 45 degrees or more | 93 (-10 dBm only), open | not measured, open | 96 and 88, open | schematic | R21 |
+| shunt loop phase margin, on-chip capacitance only | 45 degrees or more (project row) | 127 (-10 dBm only), open | not measured, open | 124 and 125, open | schematic | R21 |
+| shunt current 50 nA over its 1.0 V value | 1.22 V or more | 1.180 V, open | 1.078 V, open | 1.071 V, open | schematic | R21 |
+| shunt full-current voltage | 1.32 V or less | 1.245 V | 1.239 V | 1.265 V | schematic | R21 |
+| shunt full current, 50 samples | 1.32 V or less | 1.237 to 1.254 V | 1.231 to 1.249 V | 1.239 to 1.288 V | schematic | R21 |
+| shunt full-current sigma, 50 samples | 6 mV or less (project row, typ) | 3.9 mV | 4.2 mV | 11.4 mV | schematic | R21 |
+| shunt's least current, 1.32 to 5 V and back | 105 uA or more | 7.4 mA | 6.0 mA | 7.0 mA | schematic | R21 |
 | storage voltage harvesting at -10 dBm | 1.32 V or less | 1.280 V | 1.294 V | 1.274 V | extracted core | R9 |
 | largest rated device voltage at -10 dBm | 1.5 V or less | 1.280 V | 1.295 V | 1.274 V | extracted core | R9 |
 | terminals against the VSS bulk at -10 dBm | binds nothing | 1.762 V | 1.828 V | 1.702 V | extracted core | R9 |
 | storage voltage harvesting at 0 dBm | 1.32 V or less | 1.282 V | 1.294 V | 1.282 V | extracted core | R8 |
 | largest rated device voltage at 0 dBm | 1.5 V or less | 1.283 V | 1.299 V | 1.282 V | extracted core | R8 |
 | terminals against the VSS bulk at 0 dBm | binds nothing | 1.943 V | 2.007 V | 1.897 V | extracted core | R8 |
-| storage peak, charges and power steps | 1.32 V or less | no value, open | no value, open | 1.547 V, open | extracted core | R9 |
-| storage floor after first reaching 1.2 V | 1.08 V or more | no value, open | no value, open | 1.029 V, open | extracted core | R9 |
-| storage peak and floor, 50 samples at fast | as above | 1.527 to 1.572 V and 1.011 to 1.057 V, open | | | extracted core | R9 |
-| storage voltage after a start from 5 V at 0 dBm | 1.08 to 1.32 V | 1.281 V | 1.285 V | 1.280 V | extracted core | R9 |
+| storage peak, charges and power steps, 100 nF | 1.32 V or less | 1.271 V | 1.262 V | 1.285 V | extracted core | R21 |
+| the same, highest of 50 samples | 1.32 V or less | 1.279 V | 1.272 V | 1.314 V | extracted core | R21 |
+| storage floor after first reaching 1.2 V | 1.08 V or more | 1.200 V | 1.200 V | 1.200 V | extracted core | R21 |
+| the same, 50 samples | 1.08 V or more | 1.200 V, every sample | 1.200 V, every sample | 1.200 V in 49, open (one never reaches 1.2 V) | extracted core | R21 |
+| storage ripple, last millisecond of each level | 10 mV or less (project row) | 3.4 mV | 7.4 mV | 0.6 mV | extracted core | R21 |
+| the same, largest of 50 samples | 10 mV or less | 3.8 mV | 20.5 mV (no row) | 1.6 mV in 49, open | extracted core | R21 |
+| largest voltage between two nodes of the shunt | 1.5 V or less (project row) | 1.271 V | 1.349 V | 1.285 V | extracted core | R21 |
+| charge at -10 dBm with only the on-chip capacitance, 2 to 3 ms | 1.08 to 1.32 V (project row) | 1.245 V | 1.248 V | 1.246 V, still rising 65 mV | extracted core | R21 |
+| storage voltage after a start from 5 V at 0 dBm | 1.08 to 1.32 V | 1.244 V | 1.239 V | 1.265 V | extracted core | R21 |
 | detector output difference, -30 dBm on A | printed | 23.9 mV | 23.5 mV | 21.6 mV | extracted core | R10 |
 | the same from the model | printed | 21.2 mV | 20.1 mV | 22.4 mV | model | R10 |
 | 7. model against transistors | 20% or less | 11.7% | 14.6% | 3.9% | model | R10 |
 | wake threshold, one branch | printed | -33.1 dBm | -33.4 dBm | -32.8 dBm | model | R10 |
-| antenna bench, WAKE set (identifier at -12 dBm) | 4 us or less (project row) | 2.17 us | | | extracted core | R14 |
-| antenna bench, WAKE clear (mirror image) | 4 us or less (project row) | 2.61 us | | | extracted core | R14 |
+| antenna bench, WAKE set (identifier at -12 dBm) | 4 us or less (project row) | 2.17 us | | | extracted core | R25 |
+| antenna bench, WAKE clear (mirror image, after the identifier) | 4 us or less (project row) | 2.60 us | | | extracted core | R25 |
+| antenna bench, clear from the clear run's start with no lead-in | 3.5 us or less (project row) | 2.56 us | | | extracted core | R25 |
 | stretch: wake at -35 dBm | 4 us or less | WAKE never rises | same | same | extracted core | R9 |
 | stretch: rectifier efficiency at -10 dBm | 20% or more | 19.0% | 15.9% | 23.2% | schematic | R9 |
 | input-referred noise (an estimate from .noise) | binds nothing | -54.2 dBm | | | extracted core | R7, R11 |
@@ -93,27 +100,59 @@ Rows 1 and 2 and every other bench that holds the detector pair or the subtracto
 - R19: `bash .ci/run` in a clean clone of commit a551ede with an empty HOME and ../shared beside it, on eight cores with nothing else running, 2026-12-23. It ended SIGNOFF OPEN with exit 0, with every failing item on the pending list, both drawn cells ended SIGNOFF PASS, every row's figure in its report equalled R18's, the stretch rows at -35 dBm were not measured as before, startup_open and latch_sizes_swapped were caught, and rect_cut_short stayed the listed miss.
 - R13: `make absmax` on the circuits of commit 5999c49 with the stress benches as committed, whose fast branch run at -5 dBm was first run on its own. The datasheet gives the ratings.
 - R14: `signoff sim signoff/wurx.toml antenna --corner typ` and the antenna_banks bench at every corner, on the circuits of commit 5999c49 with the antenna bench as committed in 94e0891.
-- The shunt's trip sigma is the sample standard deviation of the 50 on_v and full_v figures that R9 printed for shunt_on_mismatch and shunt_full_mismatch, read from its run logs.
+- R20: the wake_slice bench (`make slice`) at typical, run side by side on the circuits of commit 21c5d04 (the landed shunt, 40 HBT instances) and of commit 7d8be2d (the new shunt, whose netlist differs from the final one only in one resistor's length), 2026-12-24, with other runs loading the machine: 89.4 and 79.0 CPU seconds for the whole signoff call. In an earlier side-by-side set under a heavier load, the slice took 103.1 s with the landed shunt, 86.5 s with the new reference still on the landed output stage, and 52.4 s with the shunt taken out of the macro, so the shunt's cost follows its device count (78, then 56 and 59 devices).
+- R21: single benches on the final vlimit, commit d9fbfb2, 2026-12-24, on eight cores: `signoff sim signoff/wurx.toml storage --corner typ,slow,fast --samples 50`, the same for shunt_dc, and `signoff sim signoff/wurx.toml shunt_loop idle --corner typ,slow,fast --samples 0`. Every sigma in the table is the sample standard deviation of the 50 figures, read from the run logs.
+- R23: `make crossings` on commit d9fbfb2, 2026-12-24.
+- R22 and R26: the clean-clone runs of commit 9620886, described under CI cost.
+- R24: `make overvoltage` on commit d9fbfb2, 2026-12-24. The devices past their rating were listed from the printed node voltages and the netlist's terminals.
+- R25: `signoff sim signoff/wurx.toml antenna_set` (commit f89da0d), `antenna_clear` and `antenna_start_high` (commit 6a6923d) at typical, 2026-12-24, on the earlier shunt, with other runs loading the machine. The clear run started from the set run's detector outputs at 5.2 us (0.830 and 0.858 V), and its difference drifted 3.0 mV over the 0.5 us lead-in, to the 24 mV that the set run averaged over its last 0.5 us.
 
 At typical the detectors carry 150 nA each (103 nA at slow, 265 nA at fast), and gm/Id is 28.5 for the detector, 27.8 for its load, 30.9 for the subtractor pair, 28.4 for the subtractor load, 28.8 for the comparator input and 31.3 per volt for the comparator ratio device (`make bias`, on the schematic, R3).
 
+### Storage node
+
+vlimit is a shunt regulator across VSTORE, with its sense on a rhigh divider (R1 to R3).
+- The reference is one Vbe on four diode-connected HBT instances plus three PMOS PTAT pairs in a stack, each a follower against 24 fingers of its own width, which lift it by n Vt ln 24. A PMOS pair compares the top of the stack with the divider's tap, so the trip on SENSE is about 1.25 Vbe plus 1.84 times the PTAT stack, flat within 0.1 mV/K at tt. The NMOS bias line feeds every sink, so its error adds coherently over the pairs, and it is four units wide.
+- The pair's output current, mirrored twice, integrates on the node e, which has 7.4 pF to VDD and 7.4 pF to VSS. So e follows VSTORE by half at once, and the integrator removes every offset behind it.
+- A thick-oxide follower MF into R7, mirrored 1:2 onto the shunt gate against R8, gives up to 16 from e to the gate. The stage is linear in e, with no threshold.
+- The shunt M17 is one thick-oxide NMOS of 120u/0.45u near weak inversion. It carries 15 to 105 uA in about 0.1 V of gate and leaks pA at rest.
+- A replica of MF at 1/25 of its width, fed two units of the bias, sets a floor on e through the follower M57, so a charge starts the gain stage near its threshold. A ceiling on e and a weak feed from the overvoltage clamp let a start from 5 V return to the range.
+- The overvoltage clamp of six long PMOS diodes pulls the gate up above 2.6 to 3.5 V, so the shunt has no off state up to 5 V.
+
+The window from 1.22 to 1.32 V is a ladder at every corner, with the figures of R21:
+
+| rung | typ | slow | fast |
+|---|---|---|---|
+| full-current point, nominal | 1.245 V | 1.239 V | 1.265 V |
+| full-current point, lowest and highest of 50 samples | 1.237 to 1.254 V | 1.231 to 1.249 V | 1.239 to 1.288 V |
+| overshoot of the worst case (charge at 0 dBm or step to 0 dBm) over the nominal point | 26 mV | 23 mV | 20 mV |
+| storage peak, highest of 50 samples | 1.279 V | 1.272 V | 1.314 V |
+| margin to 1.32 V | 41 mV | 48 mV | 6 mV |
+| lowest full-current point above 1.22 V | 17 mV | 11 mV | 19 mV |
+
+The fast corner has the least margin above, because its gain stage spreads the full-current point to a sigma of 11.4 mV against 3.9 mV at typical, and one fast sample regulates its -10 dBm charge at 1.19 V. The shunt's own 50 nA point is not measured apart from vlimit's bias, which rises with VSTORE, so the row on it stays open.
+
 ### Crossings
 
-Each block's shortest bench was run once outside CI at the crossings of the operating range (`make crossings`, R4). ss at 1.08 V and 0 C with wcs passives is the slow corner of every run.
+Each block's shortest bench, and the storage bench, ran once outside CI at the crossings of the operating range (`make crossings`, R23, with the rect deck before its start was mended). ss at 1.08 V and 0 C with wcs passives is the slow corner of every run.
 
 | bench | ff, 1.08 V, 70 C, bcs | ss, 1.08 V, 0 C, bcs | ff, 1.32 V, 70 C, wcs |
 |---|---|---|---|
 | trip: hysteresis | 5.41 mV | 5.40 mV | 5.14 mV |
 | trip: falling trip | 7.34 mV | 4.66 mV | 7.91 mV |
-| startup: settling after 10 us | 16.1 us | 19.1 us | 25.4 us |
+| startup: settling after 10 us | 15.8 us | 19.2 us | 24.4 us |
 | startup: settling after 10 ms | settled before the ramp ends | settled before the ramp ends | settled before the ramp ends |
 | iref_loop: peak gain | 0.315 | 0.332 | 0.287 |
-| shunt_dc: turn-on / full current | 1.225 / 1.276 V | 1.279 / 1.285 V | 1.258 / 1.303 V |
-| shunt_dc: least current, 1.32 to 5 V | 207 uA | 202 uA | 174 uA |
-| shunt_loop: phase margin | 54.9 degrees | 60.2 degrees | 68.0 degrees |
-| rect: output into 240 kohm | 1.294 V | 1.256 V | 1.319 V |
+| shunt_dc: full current | 1.265 V | 1.246 V | 1.246 V |
+| shunt_dc: current 50 nA over its 1.0 V value | 1.071 V | 1.184 V | 1.027 V |
+| shunt_dc: least current, 1.32 to 5 V | 7.0 mA | 6.0 mA | 5.8 mA |
+| shunt_loop: phase margin, board and on-chip | 88 and 124 degrees | no operating point | 84 and 131 degrees |
+| storage: peak | 1.285 V | 1.289 V | 1.255 V |
+| storage: ripple | 0.6 mV | 1.3 mV | 4.5 mV |
+| storage: on-chip charge, 2 to 3 ms | 1.246 V | 1.245 V | 0.980 V, still rising, fails |
+| rect: output into 240 kohm | 1.248 V, drifting 1.9 mV | no operating point | 1.216 V, drifting 2.6 mV |
 
-Every block works at the three crossings and meets its rows there. At ff with wcs passives the first shunt had its trip at 1.338 V, because its n1 diode fell out of saturation, and the rect and shunt_loop benches lost their operating point. The retuned shunt and the rect bench's swept probe mended both, as the design failures record.
+The reference and the comparator meet their rows at every crossing. The shunt's full-current point stays at 1.246 to 1.265 V. At ff with wcs passives the on-chip charge is still rising 2 to 3 ms into the run, from 0.98 V, because the integrator climbs on nA. The rect runs were made before the deck started every shunt node at the probe's values, and R26 ran the mended deck at the three corners, which still does not settle.
 
 ### Planted faults
 
@@ -125,37 +164,34 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 | pair_gate_side | one gate of each A unit of the subtractor pair taken from the INB track | LVS of the drawn subtractor | caught: LVS fails |
 | latch_sizes_swapped | the comparator latch's diode and cross-coupled devices drawn with each other's sizes, so the ratio is 17/19 | row 3, the hysteresis, a figure of the model | caught in R15 and R16: 0.02 to 0.11 mV at the three corners |
 | rect_cut_short | the rect run ended at 0.6 us, before its averaging windows end | row 5 | a miss, on the pending list: signoff counts the cut-short run as an error, not as a failing value |
+| clamp_floor_on_vss | the gate of vlimit's floor follower M57 tied to VSS, so the replica clamp holds nothing | storage_peak | caught in R26; in a copy of commit 7d8be2d the storage peak reached 1.387, 1.420 and 1.383 V at typ, slow and fast |
 
 ### CI cost
 
-R19, the last clean-clone run, took 43.7 minutes on eight cores and 215.8 CPU minutes (the real and user times of `time bash .ci/run`), against an aim of 30 minutes and 200 CPU minutes, so the cost stands on the pending list. R18, the run before the wake35 deck stopped after its set window, took 120.1 minutes and 233.5 CPU minutes on two cores, 3 s past the two-hour bound of a two-core machine. With the wake35 runs cut to 5.2 of 9.4 us, as R19's bench times show (37.3 against 71.0 minutes for the whole wake runs), R18's 64.9 wake35 minutes fall to about 36, so a two-core run should now take about 205 CPU minutes and 104 minutes; that is an estimate, and no two-core run followed the change. On eight cores the antenna run starts 11 minutes in, behind the locked rows' runs, and takes 29.4 minutes, so it ends every run.
+R22, the clean-clone run of commit 9620886 pinned to two cores (`taskset -c 0,1`, which signoff then also uses), with an empty HOME and ../shared beside it, had not finished after 128 minutes, when the session's time ran out: its three wake runs alone took 100.3 minutes, against 62.0 in R18. From its 33rd minute a second clean-clone run of the same commit (R26) ran beside it on the other six cores, so its times are not clean either. The bounds of 90 minutes and 160 CPU minutes are not met, and the cost stays on the pending list.
 
-The table is R19's. Each bench's time is the sum over its ngspice runs, from the deck's writing to the log's last write, with up to eight runs at a time on eight cores, and the start and end are minutes into the sign-off run. R18's times on two cores are beside them.
+R26, `bash .ci/run` in a clean clone of commit 9620886 with an empty HOME and ../shared beside it, under `taskset -c 2-7`, 2026-12-24, took 63.5 minutes and 354 CPU minutes beside R22. It ended SIGNOFF OPEN with exit 0, with every failing item on the pending list, both drawn cells ended SIGNOFF PASS, startup_open, latch_sizes_swapped and clamp_floor_on_vss were caught, and rect_cut_short stayed the listed miss. rect_eff, which holds no part that changed, took 12.7 CPU minutes against 8.6 in R19, so this machine ran about 1.5 times slower than R19's. The table is R26's: each bench's time is the sum over its ngspice runs, from the deck's writing to the log's last write, with six runs at a time, and the start and end are minutes into the sign-off run.
 
-| bench | runs | minutes | start | end | minutes in R18 |
-|---|---|---|---|---|---|
-| wake | 3 | 71.0 | 0.0 | 24.2 | 62.0 |
-| wake35 (stretch rows only) | 3 | 37.3 | 5.5 | 18.1 | 64.9, before the stop |
-| antenna | 1 | 29.4 | 11.0 | 40.4 | 32.3 |
-| storage | 103 | 13.9 | 19.4 | 24.4 | 15.6 |
-| harvest | 3 | 13.2 | 17.0 | 22.5 | 14.5 |
-| trip | 53 | 10.4 | 0.0 | 2.2 | 7.3 |
-| rect | 3 | 10.2 | 2.1 | 5.8 | 7.4 |
-| model (its own command, timed in R18 only) | 3 | | | | about 9.6 |
-| rect_eff | 3 | 8.6 | 2.2 | 7.6 | 7.9 |
-| common | 1 | 4.8 | 12.2 | 17.0 | 4.4 |
-| rect, cut-short fault | 3 | 4.3 | 40.4 | 43.2 | 7.2 |
-| shunt_dc, startup, the startup and latch faults, shunt_loop, idle | 117 | 2.9 | | | 4.0 |
-| DRC, LVS and extraction of both drawn cells, and the two cells' configurations | | under 1 | | | under 1 |
+| bench | runs | minutes | start | end |
+|---|---|---|---|---|
+| wake | 3 | 104.4 | 0.4 | 36.2 |
+| wake35 (stretch rows only) | 3 | 56.1 | 14.3 | 34.3 |
+| storage, 3 corners and 50 samples at typ and at fast | 103 | 36.9 | 46.6 | 58.2 |
+| antenna_set | 1 | 24.0 | 34.3 | 58.3 |
+| antenna_clear | 1 | 22.5 | 35.7 | 58.2 |
+| harvest | 3 | 20.0 | 38.0 | 49.9 |
+| antenna_start_high | 1 | 16.3 | 36.2 | 52.5 |
+| trip | 53 | 14.3 | 0.4 | 5.4 |
+| rect_eff | 3 | 12.7 | 9.2 | 14.0 |
+| rect | 3 | 12.2 | 5.3 | 9.8 |
+| common | 1 | 6.8 | 36.7 | 43.5 |
+| shunt_dc, 3 corners and 50 samples at typ and at fast | 103 | 4.8 | 44.6 | 58.5 |
+| shunt_loop, startup, idle, bias, headroom | 13 | 2.1 | | |
+| model (its own command) and the faults | | not timed | | |
 
-The whole-macro runs at 2.45 GHz (wake, wake35, antenna, common and harvest) take 156 of R19's CPU minutes. Each wake run steps about 630 thousand times through 9.4 us of RF at 3.6 Newton iterations a step, and 88% of its time is device evaluation. Five attempts are recorded with the design failures:
-- the rect and harvest runs average over 0.4 to 1.2 us of a run started from a swept probe, in place of 1 to 2 us;
-- the probe leaves the rect and harvest decks before their transients;
-- every deck is solved with KLU, which took a fifth off a slice but nothing measurable off the whole wake runs;
-- a study of the RF solver (R17) found no cheaper setting: larger steps are rejected more often and take longer, and a looser reltol moves the detector output difference by 3 to 10%;
-- the wake35 deck stops after its set window when WAKE never passed half its rail there, since such a run can give no figure.
+The device count of each leaf, as simulated in the whole-macro runs: dickson4 17, vlimit 59 (4 of them HBT instances, 78 with 40 before), envdet_pair 15 and subtractor 9 after the finger merge, schmitt 16, iref 17. Every device costs about the same per step, so the shunt's new reference took only about 12% off a whole-macro step (R20), and the storage runs at fast and the three antenna runs, 13.4 us of RF in place of 9.4 us, add to the total. The antenna bench is split into its set run, its clear run and the forced start, which go side by side.
 
-The shunt's 40 HBT instances take a third of every whole-macro step (R17). They are what keeps the shunt's trip sigma near 10 mV, because the kit draws HBT area mismatch once an instance, so the cost stays open until the shunt's reference is redesigned with fewer devices.
+Six attempts are recorded: the five of the landed macro (shorter rect and harvest windows, the probe out of their transients, KLU, the solver study, the wake35 stop) and the reference with four HBT instances. The cost stays open, and the next step is a shunt with fewer devices, since its devices still take about a third of every whole-macro step (in R20's first set the slice took 86.5 s with the new reference and 52.4 s with no shunt).
 
 ## Where the design stands
 
@@ -163,8 +199,7 @@ The shunt's 40 HBT instances take a third of every whole-macro step (R17). They 
 - The behavioural model in model/ takes the detector's static curve, its gate swing from a small-signal run, the trips from the trip bench and the current from the operating point at each corner, and meets row 7 at every corner. It puts the one-branch wake threshold at -32.8 to -33.4 dBm. doc/datasheet.md holds the datasheet.
 - WAKE meets row 1 at every corner on the extracted core, with at least 1.1 us in hand at slow. A branch match tuned to the small-signal peak of the extracted core's input (24 nH) lost output difference at fast, because the gate capacitance grows over a large swing, so the match stays at 21 nH.
 - The replica now runs at the detectors' drain voltage, so the detectors carry the 150 nA that their ratio sets. The comparator's ratio is 19/17, which centres the hysteresis at 6.4 mV, and every one of 300 samples lies inside 4.4 to 8.7 mV.
-- The shunt has no operating point with itself off any more. A clamp holds its gate up where the mirrors starve it (from 3.7 V at fast), and it sinks at least 174 uA from 1.32 to 5 V at every corner and crossing. Its reference copies I2 1:1 against an 8:320 emitter ratio, so the trip sigma over 50 samples is 10.1 mV, and the trip holds 1.22 to 1.32 V at every corner, at every crossing and in every one of 50 samples.
-- The shunt still has no large-signal path, so the storage rows are open. The step from -10 to 0 dBm after a charge peaks at 1.547 V at fast and 1.590 V at typical (R12), a step from 0 back to -10 dBm pulls VSTORE to 1.029 V, and at typical and slow the charges at -6 and 0 dBm never reach the 1.2 V that the rows count from. Three attempts at a source and sink path are recorded with the design failures, and the rows stay open until the rest of the specification is built.
+- The shunt regulator vlimit holds the storage node through every change of harvested power that the storage bench makes, at every corner and over 50 samples at typical, and in 49 of 50 samples at fast (below). Its reference uses four HBT instances in place of 40. Its own rest current still rises with VSTORE below the trip, and the shunt_loop bench cannot yet find the integrating loop's operating point at every corner, so those rows stay open.
 - The estimated wire loads of spice/wurx_active.spice stand for the routes between the blocks, which no drawn cell covers yet, so they stay.
 
 ## Use
@@ -181,12 +216,14 @@ Longer runs are make targets outside CI, and their results are in the tables abo
 | wake-starts | the wake bench with the comparator forced high and forced low |
 | common-corners | the common bench at slow and fast |
 | harvest-0dbm | the harvest bench at 0 dBm at every corner |
-| crossings | each block's shortest bench at the crossings of the operating range (signoff/extra/crossings.toml) |
+| crossings | each block's shortest bench, and the storage bench, at the crossings of the operating range (signoff/extra/crossings.toml) |
 | bias | detector current and gm/Id of each pair, on the schematic |
 | noise | the input-referred noise estimate |
 | sensitivity | the model bench at every corner, and the wake threshold against branch imbalance |
 | threshold-split | the split of the wake threshold's error among detector mismatch, decision offset, hysteresis and noise |
 | antenna-banks | the small-signal split and loss of the antenna bench's banks at every corner |
+| slice | a 0.3 us slice of the typical wake bench, whose CPU time gauges the cost of a whole-macro step |
+| overvoltage | vlimit's operating point at 5 V at every corner, for the datasheet's ratings |
 | plots | the datasheet's curves in doc/plots/ (generated, committed) |
 | schematic-plots | doc/plots/*_schematic.png from the leaf schematics, with xschem and rsvg-convert (generated, committed) |
 | layout-plots | doc/plots/*_layout.png from the drawn cells, with KLayout (generated, committed) |

@@ -36,10 +36,11 @@ The kit rates every sg13_lv device at 1.5 V across each pair of terminals. The p
 |---|---|---|---|---|
 | power on RFA or RFB, at the branch port | -1.6 dBm | gate to drain of the detector at its gate's negative peak, fast | extracted | R13 |
 | power on RFH, at the harvester port | +6 dBm | a pump capacitor of dickson4 (RF to a pump node) at +6.3 dBm, fast | schematic | R13 |
-| VSTORE | 1.5 V | every shunt and active-part device sits across it | | |
+| VSTORE | 1.5 V | every LV device of the shunt and the active part sits across it | | |
 
 - The branch rating is +6.6 dBm at typ and +9.7 dBm at slow. At fast the detector's gate swing is 0.66 V at -5 dBm (1.43 V across the pair) and 0.91 V at 0 dBm (1.53 V).
-- The harvester runs hold VSTORE at 1.5 V and step RFH from 0 to +10 dBm, since the harvest bench found no settled point above 0 dBm. The surplus into the held node turns positive at +8.0, +7.7 and +7.4 dBm (typ, slow, fast), so a free node would pass 1.5 V above those powers, and a pump capacitor reaches 1.5 V first, at +7.2, +8.0 and +6.3 dBm. The held node makes these figures conservative, because below the crossing the free node sits a little under 1.5 V. They hold for a settled node only, and a step to 0 dBm already overshoots VSTORE to 1.59 V (R12).
+- The harvester runs hold VSTORE at 1.5 V and step RFH from 0 to +10 dBm, since the harvest bench found no settled point above 0 dBm. The surplus into the held node turns positive at +8.0, +7.7 and +7.4 dBm (typ, slow, fast), so a free node would pass 1.5 V above those powers, and a pump capacitor reaches 1.5 V first, at +7.2, +8.0 and +6.3 dBm. The held node makes these figures conservative, because below the crossing the free node sits a little under 1.5 V. They hold for a settled node only.
+- The start from 5 V that the storage and shunt_dc benches make is a DC check that the shunt has no off state, not an operating condition. At 5 V (`make overvoltage`, R24) these LV devices of vlimit pass 1.5 V across a pair at every corner: MP1, MQ, MS1 to MS3, MS5, MD5, MN2, MP4 and MKG of the reference, M53 and M57 of the replica floor, M60, and M29 and M30 of the overvoltage clamp, with M42 and M44 (typ and fast) and M58 (slow) just over it. The thick-oxide shunt M17 sees 5.0 V and the thick-oxide follower MF 3.2 to 3.7 V there.
 
 ## Operating conditions
 
@@ -47,11 +48,11 @@ The kit rates every sg13_lv device at 1.5 V across each pair of terminals. The p
 |---|---|---|---|
 | VSTORE, active supply | 1.08 | 1.32 | V |
 | temperature | 0 | 70 | C |
-| harvester power at RFH's board match, to hold VSTORE | -10 | | dBm |
+| harvester power at RFH's board match, to hold VSTORE | -10 | 0 | dBm |
 | branch power at each branch port, for row 1 | -30 | -1.6 | dBm |
 | storage capacitor on VSTORE | 100 | | nF |
 
-Branch power is referred to the branch port, the output arm of the board's divider. A step of the harvester power above -10 dBm overshoots VSTORE past its rating (see the integration notes), so no upper harvester power is given for operation. The antenna bench shows what the board's banks ask of the antenna (see below).
+Branch power is referred to the branch port, the output arm of the board's divider. The harvester's upper power is the highest that the storage rows step to, with 100 nF on VSTORE (R21). The antenna bench shows what the board's banks ask of the antenna (see below).
 
 ## Electrical characteristics
 
@@ -70,14 +71,17 @@ Each figure names its corner, its source and its run. The corners are tt, 1.20 V
 | rectifier output into 240 kohm | -10 dBm, shunt in place | 1.278 V | 1.266 V | 1.293 V | 1.2 V or more | schematic | R9 |
 | rectifier efficiency, best of 70 to 130 kohm | -10 dBm | 19.0% | 15.9% | 23.2% | 20% or more (stretch, unmet) | schematic | R9 |
 | reference start-up after a 10 us ramp | | 23.5 us | 27.1 us | 17.8 us | 50 us or less | schematic | R9 |
-| shunt turn-on voltage | 50 nA above quiescent | 1.270 V | 1.283 V | 1.225 V | 1.22 V or more | schematic | R9 |
-| shunt full-current voltage | the 0 dBm surplus | 1.277 V | 1.290 V | 1.276 V | 1.32 V or less | schematic | R9 |
-| shunt loop phase margin | with the board capacitor | 65.8 deg | 72.5 deg | 54.9 deg | 45 deg or more | schematic | R9 |
+| shunt full-current voltage | the 0 dBm surplus | 1.245 V | 1.239 V | 1.265 V | 1.32 V or less | schematic | R21 |
+| shunt full-current voltage, 50 samples | | 1.237 to 1.254 V | 1.231 to 1.249 V | 1.239 to 1.288 V | 1.32 V or less | schematic | R21 |
+| shunt current 50 nA over its 1.0 V value | | 1.180 V | 1.078 V | 1.071 V | 1.22 V or more (unmet) | schematic | R21 |
+| shunt loop phase margin | with the board capacitor | 93 deg (-10 dBm) | not measured | 88 deg | 45 deg or more (open) | schematic | R21 |
 | storage voltage harvesting | -10 dBm, 1 nF | 1.280 V | 1.294 V | 1.274 V | 1.32 V or less | extracted | R9 |
 | storage voltage harvesting | 0 dBm, 1 nF | 1.282 V | 1.294 V | 1.282 V | 1.32 V or less | extracted | R8 |
-| storage peak, charges and power steps | 100 nF | no value | no value | 1.547 V | 1.32 V or less (unmet) | extracted | R9 |
-| storage peak of the step from -10 to 0 dBm alone | 100 nF | 1.590 V | | 1.547 V | 1.32 V or less (unmet) | extracted | R12 |
-| storage floor after first reaching 1.2 V | 100 nF | no value | no value | 1.029 V | 1.08 V or more (unmet) | extracted | R9 |
+| storage peak, charges and steps between -10 and 0 dBm | 100 nF | 1.271 V | 1.262 V | 1.285 V | 1.32 V or less | extracted | R21 |
+| the same, highest of 50 samples | 100 nF | 1.279 V | 1.272 V | 1.314 V | 1.32 V or less | extracted | R21 |
+| storage floor after first reaching 1.2 V | 100 nF | 1.200 V | 1.200 V | 1.200 V | 1.08 V or more | extracted | R21 |
+| storage ripple over a settled millisecond | 100 nF | 3.4 mV | 7.4 mV | 0.6 mV | 10 mV or less | extracted | R21 |
+| storage voltage, on-chip capacitance only | -10 dBm, 2 to 3 ms | 1.245 V | 1.248 V | 1.246 V | 1.08 to 1.32 V | extracted | R21 |
 | detector output difference | -30 dBm on A, B silent | 23.9 mV | 23.5 mV | 21.6 mV | | extracted | R10 |
 | the same, from the model | | 21.2 mV | 20.1 mV | 22.4 mV | | model | R10 |
 | model against transistors | | 11.7% | 14.6% | 3.9% | 20% or less | model | R10 |
@@ -124,8 +128,9 @@ The antenna bench feeds one 50 ohm source through the divider into two banks cen
 
 | figure (typ) | value | source | run |
 |---|---|---|---|
-| WAKE set after the identifier steps on | 2.17 us | extracted | R14 |
+| WAKE set after the identifier steps on | 2.17 us | extracted | R14, and R25 in the split run |
 | WAKE clear after the swap to the mirror image | 2.61 us | extracted | R14 |
+| the same in the split clear run, started from the identifier's outputs | 2.60 us | extracted | R25 |
 | RF at RFA over RFB, identifier on | 4.05 dB | extracted | R14 |
 | detector output difference, end of each window | +23.6 mV, then -7.3 mV | extracted | R14 |
 | imbalance, small-signal, identifier and mirror image | 3.83 and 2.49 dB | extracted | R14 |
@@ -167,9 +172,9 @@ The detector pair, the PMOS loads and the replica form one array, and the subtra
 
 - WAKE is a CMOS output in the VSTORE domain, rated for one sg13g2_buf_1 input and 50 fF. The benches run that buffer from its own supply at the corner's voltage, so its current is not the macro's.
 - The board needs, per branch, a bank and an L-match of a shunt 65 fF and a series 21 nH (Q of 20 or better), and for the harvester a series 22 nH. The branch match is tuned on the extracted core's input, and a tune for its small-signal peak loses swing at -30 dBm, because the detector gate's capacitance grows over the cycle.
-- VSTORE needs 100 nF of ceramic capacitance on the board, close to the macro. The shunt's loop is compensated for it, and the storage rows are run with it.
+- VSTORE needs 100 nF of ceramic capacitance on the board, close to the macro. The storage rows are run with it, and the shunt also holds the node with only its 10 pF on chip, as a bonded part does before the capacitor is fitted.
 - The storage node must be precharged, or filled by the harvester, to 1.08 V or more before WAKE is valid. The reference starts within 50 us of a 10 us ramp.
-- The shunt does not yet limit a fast charge, so a step of the harvester from -10 to 0 dBm peaks at 1.59 V at typ and 1.55 V at fast, above VSTORE's rating, and the step back to -10 dBm pulls VSTORE to 1.03 V (R9, R12). Until that is mended, the harvester power should be kept at -10 dBm or lower, or the storage capacitor made larger.
+- The shunt holds VSTORE under 1.32 V through charges from 0 V at -10, -6 and 0 dBm and through steps between -10 and 0 dBm, and the step back leaves it at 1.2 V or more (R21). Its own current rises with VSTORE below the trip, and the whole macro draws 1.33 uA at 1.2 V at typ (R21) against 1.24 uA with the earlier shunt.
 
 ## Runs
 
@@ -184,3 +189,6 @@ The detector pair, the PMOS loads and the replica form one array, and the subtra
 | R13 | `make absmax`, whose fast run at -5 dBm was first run on its own | 5999c49 with the stress benches as committed |
 | R15 | `bash .ci/run` in a clean clone, empty HOME, which reproduced every R9, R10 and R14 figure above | 94e0891 |
 | R14 | `signoff sim signoff/wurx.toml antenna antenna_banks` at typ, and antenna_banks at slow and fast, on the antenna bench as committed | 5999c49 with the antenna bench of 94e0891 |
+| R21 | storage and shunt_dc over 50 samples at every corner, shunt_loop and idle, on the final shunt | d9fbfb2 |
+| R24 | `make overvoltage` | d9fbfb2 |
+| R25 | the antenna bench's set, clear and forced-start runs at typ, on the earlier shunt | f89da0d and 6a6923d |
