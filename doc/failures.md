@@ -198,16 +198,16 @@ With the output mirror at one unit, the unit sink on the comparison node gained 
 A shunt gate held just under threshold by a replica needs a device whose current falls steeply below it. A 100u/0.5u pair of LV NMOS drew 54 uA at 1.0 V at typical with the gate at its floor, and a 20u/0.5u pair 129 nA at ff and 70 C with the gate at VSS. The shunt and its replica are sg13_hv_nmos, which leak pA at typical and 0.24 nA at ff and 70 C.
 
 ## A capacitor into the amplifier's output alone could not give both speed and stability
-With the reference's 14 nA/V into the amplifier's output, the loop with the board capacitor needs about 15 pF there, which leaves the gate drive as slow as the old 34 pF gate. With 1.2 pF the loop had no phase margin and cycled between 1.12 and 1.43 V at 0 dBm. A lead feed on the PMOS mirror gate adds proportional gain up to 15 to 30 kHz without putting charge on that node.
+With the reference's 14 nA/V into the amplifier's output, the loop with the board capacitor needs about 15 pF there, which leaves the gate drive as slow as the old 34 pF gate. With 1.2 pF the loop had no phase margin and cycled between 1.12 and 1.43 V at 0 dBm. A phase-advance feed on the PMOS mirror gate adds proportional gain up to 15 to 30 kHz without putting charge on that node.
 
-## The lead feed pulled a mirror source below VSS
-The lead capacitor placed straight on the mirror gate held that gate at VSS while VSTORE rose at 1 V/us on the on-chip capacitance alone, and the mirror's source was driven to -3.1 V in the model. A 1.36 Mohm rhigh in series with the capacitor limits that to -0.48 V.
+## The phase-advance feed pulled a mirror source below VSS
+The phase-advance capacitor placed straight on the mirror gate held that gate at VSS while VSTORE rose at 1 V/us on the on-chip capacitance alone, and the mirror's source was driven to -3.1 V in the model. A 1.36 Mohm rhigh in series with the capacitor limits that to -0.48 V.
 
 ## A pull-down on the amplifier's output locked the shunt off
 A long PMOS against a copy of the reference current, meant to hold the amplifier's output low while the reference is unbiased, passed more than that copy from 1.2 V up, and VSTORE rose to 2.43 V with the shunt off. It was removed.
 
-## A lead feed through the reference's mirror turned the phase past -360 degrees
-The new reference delivers 1 to 2 nA into its output node, and its mirror nodes have poles near 300 Hz to 1 kHz. A lead capacitor on the mirror gate, with the mirror raised four times, took the loop's phase past -360 degrees below 1 kHz. A separate lead leg with a diamond buffer gave 59 to 95 degrees in the AC runs, but the storage run rang (31 mV of ripple at typical, a floor of 0.977 V at slow), because the lead path and the front end's path cancelled near 1 kHz. Any lead feed also puts 10 to 30 nA of DC on the output node, whose mismatch moves the trip by tens of mV. The gain now sits behind an integrating output node, where the integrator removes its offsets, and no lead feed is used.
+## A phase-advance feed through the reference's mirror turned the phase past -360 degrees
+The new reference delivers 1 to 2 nA into its output node, and its mirror nodes have poles near 300 Hz to 1 kHz. A phase-advance capacitor on the mirror gate, with the mirror raised four times, took the loop's phase past -360 degrees below 1 kHz. A separate phase-advance leg with a diamond buffer gave 59 to 95 degrees in the AC runs, but the storage run rang (31 mV of ripple at typical, a floor of 0.977 V at slow), because the phase-advance path and the front end's path cancelled near 1 kHz. Any phase-advance feed also puts 10 to 30 nA of DC on the output node, whose mismatch moves the trip by tens of mV. The gain now sits behind an integrating output node, where the integrator removes its offsets, and no phase-advance feed is used.
 
 ## A diode-stack gain stage latched the shunt on
 Three or four LV diodes from the gate held it near VDD at pA to nA, and the shunt came on at 0.6 V during a charge and held VSTORE there. A thick-oxide follower into R7, mirrored 1:2 onto the gate against R8, replaced it.
