@@ -105,6 +105,8 @@ Rows 1 and 2 and every other bench that holds the detector pair or the subtracto
 - R23: `make crossings` on commit d9fbfb2, 2026-12-24.
 - R22 and R26: the clean-clone runs of commit 9620886, described under CI cost.
 - R24: `make overvoltage` on commit d9fbfb2, 2026-12-24. The devices past their rating were listed from the printed node voltages and the netlist's terminals.
+- R27: solver probes on commit 308660f at typical, 2026-12-24, eight runs at a time on one machine: a 0.1 us slice of the wake bench at relative tolerances of 1e-4, 3e-4 and 1e-3 and largest steps of 20 and 30 ps; the whole wake bench at 1e-3 with Gear at 20, 30 and 40 ps (set_us 2.283 and clear_us 1.645 us at 20 ps, set_us 3.18 us at 30 ps, no set at 40 ps); and the first 1.6 us of the antenna set run with the trapezoidal rule at 10, 15 and 20 ps and with Gear at 5 ps.
+- R28: `signoff sim signoff/wurx.toml antenna_set antenna_clear antenna_start_high --corner typ` on the decks of R27 at 20 ps and 1e-3, 2026-12-24: set 2.14 us, and the clear and the forced start printed no clear_us, the mirror image leaving the difference at +3.9 mV. No deck kept that step.
 - R25: `signoff sim signoff/wurx.toml antenna_set` (commit f89da0d), `antenna_clear` and `antenna_start_high` (commit 6a6923d) at typical, 2026-12-24, on the earlier shunt, with other runs loading the machine. The clear run started from the set run's detector outputs at 5.2 us (0.830 and 0.858 V), and its difference drifted 3.0 mV over the 0.5 us lead-in, to the 24 mV that the set run averaged over its last 0.5 us.
 
 At typical the detectors carry 150 nA each (103 nA at slow, 265 nA at fast), and gm/Id is 28.5 for the detector, 27.8 for its load, 30.9 for the subtractor pair, 28.4 for the subtractor load, 28.8 for the comparator input and 31.3 per volt for the comparator ratio device (`make bias`, on the schematic, R3).

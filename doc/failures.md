@@ -235,3 +235,6 @@ In about one sample in ten the charge from 0 V with only the on-chip capacitance
 
 ## The rect run drifted on the integrating shunt
 The rect and harvest benches start their 1.2 us transients at the voltage where a probe copy of vlimit carries the surplus, with a guess on the shunt gate alone. With the integrating amplifier the operating point left the integrator off balance, and the output drifted by 1.9 mV at typical and 2.8 mV at fast between the averaging windows, over the 1.6 mV that the settling check allows, and sat at 1.39 V at slow, so no row 5 figure was printed. The harvest deck also still read the old shunt stack's middle node. Both decks now start every node of the shunt at the probe's value where it carried the surplus, and the harvest deck takes the single shunt device pair by pair. That start did not mend the drift: the rect output still moved 1.7 mV at typical and 2.0 mV at fast and sat at 1.40 V at slow, and the harvest probe's operating point failed at slow. A 1.2 us run cannot show the integrating shunt settled, so row 5 and the harvest rows stay open.
+
+## The antenna runs came near the time a run may take
+The three antenna runs integrate with the trapezoidal rule at 10 ps and took 23 and 24 minutes of one core each in the clean-clone runs of commit 9620886, against the 30 minutes that one run may take, so a slower machine would stop them. The submission of commit 308660f ended SIGNOFF FAIL in CI with every other failing item on the pending list; the part of CI's output that was read does not name the failing row, and a time-out of an antenna run is the likely cause, not a shown one. A step of 20 ps with a relative tolerance of 1e-3 read the detector output difference within 1.7% of Gear at 5 ps in the first 1.6 us of the set run, in 49% fewer iterations (R27), and the whole set run gave 2.14 us (R28). The clear run failed at that step: the mirror image left the difference at +3.9 mV, against -7.2 mV at 10 ps, so WAKE never cleared (R28). The trapezoidal rule at 20 ps moves the offset banks' passbands, which the clear case needs and the set case does not. The decks keep 10 ps, and the antenna benches take a time-out of 60 minutes until their runs are made shorter.
