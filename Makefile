@@ -120,7 +120,7 @@ offset-300: netlists layouts
 
 # Each block's shortest bench at the crossings of the operating range
 crossings: netlists layouts
-	signoff sim signoff/extra/crossings.toml trip startup iref_loop shunt_dc shunt_loop storage rect --corner fast_low,slow_bcs,fast_wcs --samples 0 -j 2 --out build/signoff/crossings
+	signoff sim signoff/extra/crossings.toml trip startup iref_loop shunt_dc shunt_loop storage storage_hold rect --corner fast_low,slow_bcs,fast_wcs --samples 0 -j 2 --out build/signoff/crossings
 
 # The model at every corner, and the stronger branch's power at which WAKE sets against the
 # branch imbalance, with the antenna bench's imbalance (rf_imbalance_db at typ) as one more point

@@ -69,8 +69,8 @@ rser mid OUT 16.9 $ Q of 20 at 2.45 GHz
 
 * STORAGE CAPACITOR
 * 100 nF ceramic, with its series resistance and inductance
-.subckt cstore P N
-cbody P mid 100n
+.subckt cstore P N c=100n
+cbody P mid {c}
 resr mid esl 0.05
 lesl esl N 1n
 .ends cstore

@@ -265,7 +265,7 @@ T {MF5 (8u/5u) and MD5 (twelve 8u fingers) compare x4 with b. Their low Vsg keep
 T {OUTPUT} -720 1140 0 0 0.3 0.3 {}
 T {MN1 and MN2 (0.5u/200u) and MP3 (1u/40u) copy MF5's current, and MP4 (2u/40u) sources twice that on e against one unit in MKG} -720 1180 0 0 0.2 0.2 {}
 T {MP4 is doubled so that e holds up from 2.9 to 3.4 V at ss, where MKG gains on the mirror before the clamp takes over} -720 1220 0 0 0.2 0.2 {}
-T {if the stack runs out of headroom MF5 and MD5 lose their current together, so e stays low} -720 1260 0 0 0.2 0.2 {}
+T {below about 0.8 V at ss the stack has no headroom, x4 sits under b and the pair charges e, which MW3 then bounds} -720 1260 0 0 0.2 0.2 {}
 N -600 -730 -600 -750 {}
 N -600 -670 -600 -650 {}
 N -600 -410 -600 -430 {}
@@ -457,19 +457,7 @@ C {lab_pin.sym} 5820 -130 0 0 {name=q39 sig_type=std_logic lab=e}
 C {lab_pin.sym} 5780 -160 0 0 {name=q40 sig_type=std_logic lab=kb}
 C {lab_pin.sym} 5820 -190 0 0 {name=q41 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 5820 -160 0 1 {name=q42 sig_type=std_logic lab=VDD}
-T {feeds e from the clamp while VSTORE falls from 5 V, weak enough for the ceiling to hold e} 5880 -180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5800 140 0 0 {name=M59 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 5820 170 0 0 {name=q43 sig_type=std_logic lab=ceiling}
-C {lab_pin.sym} 5780 140 0 0 {name=q44 sig_type=std_logic lab=ceiling}
-C {lab_pin.sym} 5820 110 0 0 {name=q45 sig_type=std_logic lab=e}
-C {lab_pin.sym} 5820 140 0 1 {name=q46 sig_type=std_logic lab=e}
-T {lifts the ceiling a Vsg clear of the regulating range} 5880 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5800 440 0 0 {name=M58 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 5820 470 0 0 {name=q47 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 5780 440 0 0 {name=q48 sig_type=std_logic lab=clampgate}
-C {lab_pin.sym} 5820 410 0 0 {name=q49 sig_type=std_logic lab=ceiling}
-C {lab_pin.sym} 5820 440 0 1 {name=q50 sig_type=std_logic lab=ceiling}
-T {ceiling on e, about 0.6 V over clampgate, so that a start from 5 V leaves no charge on C2 and C5} 5880 420 0 0 0.2 0.2 {}
+T {feeds e from the clamp while VSTORE falls from 5 V, weak enough for MW3 to hold e} 5880 -180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5100 440 0 0 {name=M57 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5120 410 0 0 {name=q51 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 5080 440 0 0 {name=q52 sig_type=std_logic lab=clampgate}
@@ -477,3 +465,30 @@ C {lab_pin.sym} 5120 470 0 0 {name=q53 sig_type=std_logic lab=e}
 C {lab_pin.sym} 5120 440 0 1 {name=q54 sig_type=std_logic lab=VSS}
 T {floor follower into e, a quarter of M56, holds e near the point where MF starts} 5180 420 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3320 -300 0 1 {name=q0 sig_type=std_logic lab=g}
+T {WIND-UP CLAMP} 6800 -900 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6800 -760 0 0 {name=MB3 l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 6820 -730 0 0 {name=w17 sig_type=std_logic lab=excess}
+C {lab_pin.sym} 6780 -760 0 0 {name=w18 sig_type=std_logic lab=a1}
+C {lab_pin.sym} 6820 -790 0 0 {name=w19 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 6820 -760 0 1 {name=w20 sig_type=std_logic lab=VDD}
+T {about 1/64 of the follower current} 6880 -780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6800 -460 0 0 {name=MW1 l=200u w=0.5u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6820 -490 0 0 {name=w21 sig_type=std_logic lab=excess}
+C {lab_pin.sym} 6780 -460 0 0 {name=w22 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 6820 -430 0 0 {name=w23 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6820 -460 0 1 {name=w24 sig_type=std_logic lab=VSS}
+T {five NMOS units set the limit where g reaches 0.9 to 1.0 V at 1.32 V, 1.3 mA or more in the shunt at every corner} 6880 -480 0 0 0.2 0.2 {}
+T {the limit follows the bias line, so below about 1 V the shunt carries nA however far the pair drives e} 6880 -450 0 0 0.2 0.2 {}
+T {a larger array on nb moves the stack, because its gate leakage is not small against nA (60 units lifted x4 by 48 mV at ff, 70 C)} 6880 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6800 -160 0 0 {name=MW2 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 6820 -190 0 0 {name=w25 sig_type=std_logic lab=excess}
+C {lab_pin.sym} 6780 -160 0 0 {name=w26 sig_type=std_logic lab=excess}
+C {lab_pin.sym} 6820 -130 0 0 {name=w27 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6820 -160 0 1 {name=w28 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6800 140 0 0 {name=MW3 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 6820 110 0 0 {name=w29 sig_type=std_logic lab=e}
+C {lab_pin.sym} 6780 140 0 0 {name=w30 sig_type=std_logic lab=excess}
+C {lab_pin.sym} 6820 170 0 0 {name=w31 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6820 140 0 1 {name=w32 sig_type=std_logic lab=VSS}
+T {MW3 sinks only the excess over the limit, so e stops 24 to 32 mV past the full-current point at 1.32 V and a held VSTORE leaves little wind-up} 6880 120 0 0 0.2 0.2 {}
+T {thick oxide, because a thin-oxide pair leaked nA into e at ff, 70 C} 6880 150 0 0 0.2 0.2 {}
