@@ -37,11 +37,11 @@ vtarget target 0 10u
 * The shunt's amplifier integrates, so an operating point from a guess on its gate alone leaves
 * it off balance, and the storage node then drifts for microseconds. Every node of the shunt
 * starts at the probe's value where the probe carried the surplus.
-.param guided=0 n_a1=0 n_b=0 n_ceiling=0 n_clampgate=0 n_e=0 n_f=0 n_g=0 n_k2=0 n_kb=0 n_ks=0
+.param guided=0 n_a1=0 n_b=0 n_excess=0 n_clampgate=0 n_e=0 n_f=0 n_g=0 n_k2=0 n_kb=0 n_ks=0
 + n_n1=0 n_nb=0 n_p1=0 n_pb=0 n_r1=0 n_x0=0 n_x1=0 n_x2=0 n_x4=0 n_y1=0 n_y2=0 n_y3=0 n_y5=0
 + n_z1=0 n_z2=0 n_z3=0 n_z4=0 n_z5=0
 .if (guided == 1)
-.nodeset v(xshunt.a1)={n_a1} v(xshunt.b)={n_b} v(xshunt.ceiling)={n_ceiling}
+.nodeset v(xshunt.a1)={n_a1} v(xshunt.b)={n_b} v(xshunt.excess)={n_excess}
 + v(xshunt.clampgate)={n_clampgate} v(xshunt.e)={n_e} v(xshunt.f)={n_f} v(xshunt.g)={n_g}
 + v(xshunt.k2)={n_k2} v(xshunt.kb)={n_kb} v(xshunt.ks)={n_ks} v(xshunt.n1)={n_n1}
 + v(xshunt.nb)={n_nb} v(xshunt.p1)={n_p1} v(xshunt.pb)={n_pb} v(xshunt.r1)={n_r1}
@@ -61,7 +61,7 @@ let surplus = -i(vprobe)
 meas dc regulated when surplus=v(target) cross=1
 if length(regulated) > 0
   alterparam vstart = $&regulated
-  foreach node a1 b ceiling clampgate e f g k2 kb ks n1 nb p1 pb r1 x0 x1 x2 x4 y1 y2 y3 y5 z1 z2 z3 z4 z5
+  foreach node a1 b clampgate excess e f g k2 kb ks n1 nb p1 pb r1 x0 x1 x2 x4 y1 y2 y3 y5 z1 z2 z3 z4 z5
     meas dc nodeval find v(xprobe.$node) when surplus=v(target) cross=1
     alterparam n_$node = $&nodeval
   end

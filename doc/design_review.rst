@@ -81,7 +81,7 @@ Review of the first whole circuit and of the changed plan
    * - 11
      - The shunt's trip spread over 50 samples with a sigma of 18 mV, and two samples missed each side of its 1.22 to 1.32 V window.
      - moderate
-     - First an emitter ratio of 8:320 on 40 HBT instances, with a trip sigma of 10.1 mV. The reference is now one Vbe on four instances plus three PMOS PTAT pairs (row 24), and the full-current point has a sigma of 3.9 mV at typical over 50 samples, with every sample at 1.231 to 1.288 V over the three corners (R21).
+     - First an emitter ratio of 8:320 on 40 HBT instances, with a trip sigma of 10.1 mV. The reference is now one Vbe on four instances plus three PMOS PTAT pairs (row 24), and the full-current point has a sigma of 5.3 mV at typical over 50 samples, with every sample at 1.233 to 1.299 V over the three corners (R29).
      - ``shunt_on_mismatch`` and ``shunt_full_mismatch`` over 50 samples.
    * - 12
      - The stress figure took the stage-4 diode's gate and drain against its bulk on VSS (1.71 to 1.80 V), which is not what the 1.5 V rating covers.
@@ -142,7 +142,7 @@ Only the findings on the storage node, the shunt's reference and the cost of CI 
      - The shunt gate must move about 0.4 V between the -10 and 0 dBm surplus points, but the mirrors deliver 1 to 7 nA into 34 pF, so a step to 0 dBm peaked VSTORE at 1.59 V, the step back pulled it to 1.02 V, and a 0 dBm charge stalled.
      - serious
      - The 34 pF is gone. The shunt is a thick-oxide NMOS near weak inversion, which needs about 0.1 V of gate between the surplus points. The reference's output node integrates on two 7.4 pF capacitors, one to VDD and one to VSS, so it follows VSTORE by half at once, and a linear gain stage of up to 16 drives the gate. A replica clamp holds the integrator a little under the point where the gain stage starts.
-     - The storage rows at every corner: peaks of 1.271, 1.262 and 1.285 V at typical, slow and fast, floors of 1.200 V and ripple of 3.4, 7.4 and 0.6 mV (R21). Over 50 samples at typical and fast: peaks up to 1.279 and 1.314 V; one fast sample regulates just under 1.2 V at -10 dBm, so its floor and ripple are not printed, and those two rows stay open.
+     - The storage rows at every corner: peaks of 1.272, 1.262 and 1.275 V at typical, slow and fast, floors of 1.200 V and ripple of 3.0, 3.0 and 1.2 mV (R29). Over 50 samples at every corner: peaks up to 1.280, 1.304 and 1.294 V; one fast sample regulates just under 1.2 V at -10 dBm, so its floor and ripple are not printed, and those two rows stay open.
    * - 21
      - The storage bench used the typical Norton fit at every corner, stepped back while VSTORE was still above 1.32 V, and its comments gave a wrong charge time.
      - moderate
@@ -152,12 +152,12 @@ Only the findings on the storage node, the shunt's reference and the cost of CI 
      - shunt_loop broke the loop only at SENSE, so paths from VDD stayed closed, and no case ran with only the on-chip capacitance.
      - moderate
      - vlimit hangs on a held node, and its whole supply current is copied out of the storage node. It is held at an operating point of the closed loop. A second case runs with only the on-chip capacitance.
-     - ``shunt_loop_phase_margin``, ``shunt_loop_onchip_phase_margin`` and ``shunt_loop_break`` at every corner: 93 degrees with the board capacitor and 127 with only the on-chip capacitance at typical and -10 dBm, 88 to 96 and 124 to 125 at fast (R21). The bench's search for the integrating loop's operating point still fails at typical and 0 dBm and at slow, so these rows stay open.
+     - ``shunt_loop_phase_margin``, ``shunt_loop_onchip_phase_margin`` and ``shunt_loop_break`` at every corner: 88 degrees with the board capacitor and 124 with only the on-chip capacitance at fast (R29). The bench's search for the integrating loop's operating point still fails at typical, and its break check fails at slow, so these rows stay open.
    * - 23
      - At the 1.59 V peak every device across the rail was over its rating, and a start from 5 V put up to 3.95 V on LV devices of the shunt.
      - moderate
      - The storage bench prints the largest voltage between any two of VSTORE, VSS, b, e and g over every case but the start from 5 V. The shunt is a thick-oxide device. The datasheet names the LV devices of the clamp and the reference that pass 1.5 V in the 5 V check, which is no operating condition.
-     - ``storage_device_voltage`` at every corner (1.271 to 1.349 V, R21), and ``make overvoltage`` for the datasheet.
+     - ``storage_device_voltage`` at every corner (1.272 to 1.352 V, R29), and ``make overvoltage`` for the datasheet.
    * - 24
      - The reference's 40 HBT instances took a third of every 2.45 GHz step, and CI on two cores reached the two-hour bound.
      - serious
@@ -172,7 +172,7 @@ Only the findings on the storage node, the shunt's reference and the cost of CI 
      - A 60 nA sink takes about 230 us to bring the gate down after a step back from 0 dBm, and the excess drains the storage node to 1.05 to 1.09 V.
      - serious
      - The gain stage's pull-down is a resistor on the gate and the gate moves about 0.1 V, so the shunt follows the integrator within microseconds.
-     - ``storage_floor`` at every corner and over 50 samples at typical and fast: 1.200 V at every corner and in every measured sample (R21).
+     - ``storage_floor`` at every corner and over 50 samples at typical and fast: 1.200 V at every corner, 1.196 V or more in every measured sample (R29).
    * - 33
      - A 12 mV trip sigma leaves no room in the 1.22 to 1.32 V window for the loop's span and the step's overshoot.
      - serious
@@ -216,3 +216,21 @@ Cases from the second reading of the plan
      - moderate
      - The shunt_loop bench biases vlimit at its regulated voltage with the rectifier's current and output resistance at -10 and 0 dBm, whatever the corner's supply, and prints the lower margin.
      - ``shunt_loop_phase_margin`` at every corner in CI, now that the locked row gives its reason (row 10).
+
+Found after landing
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - At ss, a held precharge or a slow fill winds e up below 0.8 V, and the shunt holds VSTORE at 0.72 V.
+     - serious
+     - A clamp on e, its limit following the bias line.
+     - ``storage_hold``'s three rows, every corner.

@@ -31,9 +31,9 @@ Rows 1 and 2 and every other bench that holds the detector pair or the subtracto
 
 | row | limit | typ | slow | fast | source | run |
 |---|---|---|---|---|---|---|
-| 1. WAKE set after A steps on (-30 dBm) | 4 us or less | 2.19 us | 2.91 us | 1.87 us | extracted core | R9 |
-| 1. WAKE clear after the swap to B | 4 us or less | 1.67 us | 2.43 us | 1.03 us | extracted core | R9 |
-| VSTORE over the scored windows | printed | 1.199 to 1.203 V | 1.079 to 1.082 V | 1.301 to 1.320 V | extracted core | R9 |
+| 1. WAKE set after A steps on (-30 dBm) | 4 us or less | 2.19 us | 2.91 us | 1.85 us | extracted core | R29 |
+| 1. WAKE clear after the swap to B | 4 us or less | 1.67 us | 2.43 us | 1.04 us | extracted core | R29 |
+| VSTORE over the scored windows | printed | 1.199 to 1.202 V | 1.080 to 1.082 V | 1.244 to 1.302 V | extracted core | R29 |
 | 1. the same, comparator forced high, then low | agree within 0.1 us | 2.195 and 1.671 us, both | | | extracted core | R5 |
 | 2. decision offset sigma, 50 samples | 2.5 mV or less | 1.36 mV | | | extracted core | R9 |
 | 2. decision offset sigma, 300 samples | 2.5 mV or less | 1.25 mV | | | extracted core | R2 |
@@ -44,33 +44,39 @@ Rows 1 and 2 and every other bench that holds the detector pair or the subtracto
 | falling trip, 50 samples, lowest | 0 mV or more | 1.90 mV | | | extracted core | R9 |
 | falling trip, 300 samples, lowest | 0 mV or more | 1.84 mV | | | extracted core | R2 |
 | common antenna tone, time WAKE leaves its low band | 0 us | 0 us | 0 us | 0 us | extracted core | R9, R6 |
-| 4. current with no RF at 1.2 V, whole macro | 1.6 uA, and 1.45 uA as a project row | 1.33 uA | | | extracted core | R21 |
-| 5. rectifier into 240 kohm at -10 dBm | 1.2 V or more | 1.246 V, not settled, open | 1.399 V, not settled, open | 1.248 V, not settled, open | schematic | R21 |
+| 4. current with no RF at 1.2 V, whole macro | 1.6 uA, and 1.45 uA as a project row | 1.33 uA | | | extracted core | R29 |
+| 5. rectifier into 240 kohm at -10 dBm | 1.2 V or more | 1.253 V, not settled, open | 1.435 V, not settled, open | 1.239 V, not settled, open | schematic | R29 |
 | 6. reference start-up after a 10 us ramp | 50 us or less | 23.5 us | 27.1 us | 17.8 us | schematic | R9 |
 | reference start-up after a 10 ms ramp, from its end | 50 us or less | settled before the end | same | same | schematic | R9 |
 | reference loop gain, peak | 0.7 or less | 0.332 | 0.328 | 0.314 | schematic | R9 |
-| shunt loop phase margin, board capacitor | 45 degrees or more | 93 (-10 dBm only), open | not measured, open | 96 and 88, open | schematic | R21 |
-| shunt loop phase margin, on-chip capacitance only | 45 degrees or more (project row) | 127 (-10 dBm only), open | not measured, open | 124 and 125, open | schematic | R21 |
-| shunt current 50 nA over its 1.0 V value | 1.22 V or more | 1.180 V, open | 1.078 V, open | 1.071 V, open | schematic | R21 |
-| shunt full-current voltage | 1.32 V or less | 1.245 V | 1.239 V | 1.265 V | schematic | R21 |
-| shunt full current, 50 samples | 1.32 V or less | 1.237 to 1.254 V | 1.231 to 1.249 V | 1.239 to 1.288 V | schematic | R21 |
-| shunt full-current sigma, 50 samples | 6 mV or less (project row, typ) | 3.9 mV | 4.2 mV | 11.4 mV | schematic | R21 |
-| shunt's least current, 1.32 to 5 V and back | 105 uA or more | 7.4 mA | 6.0 mA | 7.0 mA | schematic | R21 |
-| storage voltage harvesting at -10 dBm | 1.32 V or less | 1.280 V | 1.294 V | 1.274 V | extracted core | R9 |
-| largest rated device voltage at -10 dBm | 1.5 V or less | 1.280 V | 1.295 V | 1.274 V | extracted core | R9 |
-| terminals against the VSS bulk at -10 dBm | binds nothing | 1.762 V | 1.828 V | 1.702 V | extracted core | R9 |
+| shunt loop phase margin, board capacitor | 45 degrees or more | not measured, open | 75, break check fails, open | 88, open | schematic | R29 |
+| shunt loop phase margin, on-chip capacitance only | 45 degrees or more (project row) | not measured, open | 130, break check fails, open | 124, open | schematic | R29 |
+| shunt current 50 nA over its 1.0 V value | 1.22 V or more | 1.181 V, open | 1.203 V, open | 1.062 V, open | schematic | R29 |
+| shunt full-current voltage | 1.32 V or less | 1.245 V | 1.254 V | 1.254 V | schematic | R29 |
+| shunt full current, 50 samples | 1.32 V or less | 1.238 to 1.272 V | 1.233 to 1.299 V | 1.236 to 1.267 V | schematic | R29 |
+| shunt full-current sigma, 50 samples | 6 mV or less (project row, typ) | 5.3 mV | 17.3 mV | 8.7 mV | schematic | R29 |
+| shunt's least current, 1.32 to 5 V and back | 105 uA or more | 1.59 mA | 0.33 mA | 2.05 mA | schematic | R29 |
+| the same, lowest of 50 samples | 105 uA or more (no row) | 0.18 mA | 0.05 mA, under it | 0.99 mA | schematic | R29 |
+| storage voltage harvesting at -10 dBm | 1.32 V or less | no operating point, open | no operating point, open | 1.239 V, open | extracted core | R29 |
+| largest rated device voltage at -10 dBm | 1.5 V or less | no operating point, open | no operating point, open | 1.239 V, open | extracted core | R29 |
+| terminals against the VSS bulk at -10 dBm | binds nothing | no operating point | no operating point | 1.665 V | extracted core | R29 |
 | storage voltage harvesting at 0 dBm | 1.32 V or less | 1.282 V | 1.294 V | 1.282 V | extracted core | R8 |
 | largest rated device voltage at 0 dBm | 1.5 V or less | 1.283 V | 1.299 V | 1.282 V | extracted core | R8 |
 | terminals against the VSS bulk at 0 dBm | binds nothing | 1.943 V | 2.007 V | 1.897 V | extracted core | R8 |
-| storage peak, charges and power steps, 100 nF | 1.32 V or less | 1.271 V | 1.262 V | 1.285 V | extracted core | R21 |
-| the same, highest of 50 samples | 1.32 V or less | 1.279 V | 1.272 V | 1.314 V | extracted core | R21 |
-| storage floor after first reaching 1.2 V | 1.08 V or more | 1.200 V | 1.200 V | 1.200 V | extracted core | R21 |
-| the same, 50 samples | 1.08 V or more | 1.200 V, every sample | 1.200 V, every sample | 1.200 V in 49, open (one never reaches 1.2 V) | extracted core | R21 |
-| storage ripple, last millisecond of each level | 10 mV or less (project row) | 3.4 mV | 7.4 mV | 0.6 mV | extracted core | R21 |
-| the same, largest of 50 samples | 10 mV or less | 3.8 mV | 20.5 mV (no row) | 1.6 mV in 49, open | extracted core | R21 |
-| largest voltage between two nodes of the shunt | 1.5 V or less (project row) | 1.271 V | 1.349 V | 1.285 V | extracted core | R21 |
-| charge at -10 dBm with only the on-chip capacitance, 2 to 3 ms | 1.08 to 1.32 V (project row) | 1.245 V | 1.248 V | 1.246 V, still rising 65 mV | extracted core | R21 |
-| storage voltage after a start from 5 V at 0 dBm | 1.08 to 1.32 V | 1.244 V | 1.239 V | 1.265 V | extracted core | R21 |
+| storage peak, charges and power steps, 100 nF | 1.32 V or less | 1.272 V | 1.262 V | 1.275 V | extracted core | R29 |
+| the same, highest of 50 samples | 1.32 V or less | 1.280 V | 1.304 V | 1.294 V | extracted core | R29 |
+| storage floor after first reaching 1.2 V | 1.08 V or more | 1.200 V | 1.200 V | 1.200 V | extracted core | R29 |
+| the same, 50 samples | 1.08 V or more | 1.200 V, every sample | 1.200 V, every sample | 1.196 V in 49, open (one never reaches 1.2 V) | extracted core | R29 |
+| storage ripple, last millisecond of each level | 10 mV or less (project row) | 3.0 mV | 3.0 mV | 1.2 mV | extracted core | R29 |
+| the same, largest of 50 samples | 10 mV or less | 3.5 mV | 7.4 mV | 2.0 mV in 49, open | extracted core | R29 |
+| largest voltage between two nodes of the shunt | 1.5 V or less (project row) | 1.272 V | 1.352 V | 1.275 V | extracted core | R29 |
+| charge at -10 dBm with only the on-chip capacitance, 2 to 3 ms | 1.08 to 1.32 V (project row) | 1.246 V | 1.248 V | 1.119 V, still rising 97 mV | extracted core | R29 |
+| the same, 50 samples | 1.08 to 1.32 V (no row) | 1.239 to 1.254 V | 1.239 to 1.273 V | 1.043 to 1.255 V, three under 1.08 V | extracted core | R29 |
+| storage voltage after a start from 5 V at 0 dBm | 1.08 to 1.32 V | 1.245 V | 1.251 V | 1.253 V | extracted core | R29 |
+| charge from 0 V at -10 dBm onto 1 uF, last 5 ms | 1.08 to 1.32 V (project row) | 1.245 V | 1.237 V | 1.239 V | extracted core | R29 |
+| lowest storage voltage after a 10 ms hold at 1.32 V is released onto 100 nF | 1.08 V or more (project row) | 1.188 V | 1.219 V | 1.167 V | extracted core | R29 |
+| the same, lowest of 20 samples | 1.08 V or more (no row) | 1.134 V | | 1.142 V | extracted core | R29 |
+| storage voltage 25 to 30 ms after that release | 1.08 to 1.32 V (project row) | 1.244 V | 1.237 V | 1.239 V | extracted core | R29 |
 | detector output difference, -30 dBm on A | printed | 23.9 mV | 23.5 mV | 21.6 mV | extracted core | R10 |
 | the same from the model | printed | 21.2 mV | 20.1 mV | 22.4 mV | model | R10 |
 | 7. model against transistors | 20% or less | 11.7% | 14.6% | 3.9% | model | R10 |
@@ -81,6 +87,8 @@ Rows 1 and 2 and every other bench that holds the detector pair or the subtracto
 | stretch: wake at -35 dBm | 4 us or less | WAKE never rises | same | same | extracted core | R9 |
 | stretch: rectifier efficiency at -10 dBm | 20% or more | 19.0% | 15.9% | 23.2% | schematic | R9 |
 | input-referred noise (an estimate from .noise) | binds nothing | -54.2 dBm | | | extracted core | R7, R11 |
+
+The hysteresis and falling-trip figures are read on the trip bench's ramps, the first of 12 ms. The comparator regenerates slowly near its trips, so the ramp reads above the static trips, most at slow.
 
 - R2: `make offset-300` on the sources of commit f8f0cf9, 2026-12-23. The offset's mean is 8.29 mV, the intended centre of the trips. The trip bench holds no part that has changed since.
 - R3: `make bias` on the sources of commit 99a651a.
@@ -101,12 +109,12 @@ Rows 1 and 2 and every other bench that holds the detector pair or the subtracto
 - R13: `make absmax` on the circuits of commit 5999c49 with the stress benches as committed, whose fast branch run at -5 dBm was first run on its own. The datasheet gives the ratings.
 - R14: `signoff sim signoff/wurx.toml antenna --corner typ` and the antenna_banks bench at every corner, on the circuits of commit 5999c49 with the antenna bench as committed in 94e0891.
 - R20: the wake_slice bench (`make slice`) at typical, run side by side on the circuits of commit 21c5d04 (the landed shunt, 40 HBT instances) and of commit 7d8be2d (the new shunt, whose netlist differs from the final one only in one resistor's length), 2026-12-24, with other runs loading the machine: 89.4 and 79.0 CPU seconds for the whole signoff call. In an earlier side-by-side set under a heavier load, the slice took 103.1 s with the landed shunt, 86.5 s with the new reference still on the landed output stage, and 52.4 s with the shunt taken out of the macro, so the shunt's cost follows its device count (78, then 56 and 59 devices).
-- R21: single benches on the final vlimit, commit d9fbfb2, 2026-12-24, on eight cores: `signoff sim signoff/wurx.toml storage --corner typ,slow,fast --samples 50`, the same for shunt_dc, and `signoff sim signoff/wurx.toml shunt_loop idle --corner typ,slow,fast --samples 0`. Every sigma in the table is the sample standard deviation of the 50 figures, read from the run logs.
 - R23: `make crossings` on commit d9fbfb2, 2026-12-24.
 - R22 and R26: the clean-clone runs of commit 9620886, described under CI cost.
-- R24: `make overvoltage` on commit d9fbfb2, 2026-12-24. The devices past their rating were listed from the printed node voltages and the netlist's terminals.
 - R27: solver probes on commit 308660f at typical, 2026-12-24, eight runs at a time on one machine: a 0.1 us slice of the wake bench at relative tolerances of 1e-4, 3e-4 and 1e-3 and largest steps of 20 and 30 ps; the whole wake bench at 1e-3 with Gear at 20, 30 and 40 ps (set_us 2.283 and clear_us 1.645 us at 20 ps, set_us 3.18 us at 30 ps, no set at 40 ps); and the first 1.6 us of the antenna set run with the trapezoidal rule at 10, 15 and 20 ps and with Gear at 5 ps.
 - R28: `signoff sim signoff/wurx.toml antenna_set antenna_clear antenna_start_high --corner typ` on the decks of R27 at 20 ps and 1e-3, 2026-12-24: set 2.14 us, and the clear and the forced start printed no clear_us, the mirror image leaving the difference at +3.9 mV. No deck kept that step.
+- R29: single benches on the wind-up clamp, commit cc95c56, 2026-12-25, on eight cores: `signoff sim signoff/wurx.toml` with wake, storage_hold, storage, shunt_dc, shunt_loop and idle at typ, slow and fast, storage and shunt_dc over 50 samples at every corner, storage_hold over 20 samples at typ and fast, shunt_5v one corner at a time (the devices past their rating listed from the printed node voltages and the netlist's terminals), rect and harvest at every corner, and storage at every corner on a copy with the clamp_floor_on_vss patch applied. The wake run's set and clear times come from the deck's own post script run on its wake.txt, because the signoff call that ran the three corners ended without printing its summary. On the previous vlimit (commit 6b64533) the storage_hold bench gave a charge onto 1 uF that stayed at 0.723 V and a release floor of 0.712 V at slow, and release floors of 0.631 V at typ and 1.020 V at fast.
+- R30: `signoff sim signoff/extra/crossings.toml shunt_dc shunt_loop storage storage_hold` at the three crossings, commit cc95c56, 2026-12-25.
 - R25: `signoff sim signoff/wurx.toml antenna_set` (commit f89da0d), `antenna_clear` and `antenna_start_high` (commit 6a6923d) at typical, 2026-12-24, on the earlier shunt, with other runs loading the machine. The clear run started from the set run's detector outputs at 5.2 us (0.830 and 0.858 V), and its difference drifted 3.0 mV over the 0.5 us lead-in, to the 24 mV that the set run averaged over its last 0.5 us.
 
 At typical the detectors carry 150 nA each (103 nA at slow, 265 nA at fast), and gm/Id is 28.5 for the detector, 27.8 for its load, 30.9 for the subtractor pair, 28.4 for the subtractor load, 28.8 for the comparator input and 31.3 per volt for the comparator ratio device (`make bias`, on the schematic, R3).
@@ -118,25 +126,27 @@ vlimit is a shunt regulator across VSTORE, with its sense on a rhigh divider (R1
 - The pair's output current, mirrored twice, integrates on the node e, which has 7.4 pF to VDD and 7.4 pF to VSS. So e follows VSTORE by half at once, and the integrator removes every offset behind it.
 - A thick-oxide follower MF into R7, mirrored 1:2 onto the shunt gate against R8, gives up to 16 from e to the gate. The stage is linear in e, with no threshold.
 - The shunt M17 is one thick-oxide NMOS of 120u/0.45u near weak inversion. It carries 15 to 105 uA in about 0.1 V of gate and leaks pA at rest.
-- A replica of MF at 1/25 of its width, fed two units of the bias, sets a floor on e through the follower M57, so a charge starts the gain stage near its threshold. A ceiling on e and a weak feed from the overvoltage clamp let a start from 5 V return to the range.
+- A replica of MF at 1/25 of its width, fed two units of the bias, sets a floor on e through the follower M57, so a charge starts the gain stage near its threshold.
+- A wind-up clamp bounds e from above. MB3 copies about 1/64 of the follower current against five units of the NMOS bias line, and MW2 and MW3 sink from e only the excess. At 1.32 V the gate then reaches 0.9 to 1.0 V (1.3 mA or more in the shunt) and e stops 24 to 32 mV past the full-current point, so a precharge held above the trip leaves little to unwind. The limit follows the bias line, so below about 1 V, where the reference stack has no headroom and the pair drives e up, the shunt carries nA and cannot hold VSTORE low.
+- A weak feed from the overvoltage clamp lets a start from 5 V return to the range.
 - The overvoltage clamp of six long PMOS diodes pulls the gate up above 2.6 to 3.5 V, so the shunt has no off state up to 5 V.
 
-The window from 1.22 to 1.32 V is a ladder at every corner, with the figures of R21:
+The window from 1.22 to 1.32 V is a ladder at every corner, with the figures of R29:
 
 | rung | typ | slow | fast |
 |---|---|---|---|
-| full-current point, nominal | 1.245 V | 1.239 V | 1.265 V |
-| full-current point, lowest and highest of 50 samples | 1.237 to 1.254 V | 1.231 to 1.249 V | 1.239 to 1.288 V |
-| overshoot of the worst case (charge at 0 dBm or step to 0 dBm) over the nominal point | 26 mV | 23 mV | 20 mV |
-| storage peak, highest of 50 samples | 1.279 V | 1.272 V | 1.314 V |
-| margin to 1.32 V | 41 mV | 48 mV | 6 mV |
-| lowest full-current point above 1.22 V | 17 mV | 11 mV | 19 mV |
+| full-current point, nominal | 1.245 V | 1.254 V | 1.254 V |
+| full-current point, lowest and highest of 50 samples | 1.238 to 1.272 V | 1.233 to 1.299 V | 1.236 to 1.267 V |
+| overshoot of the worst case (charge at 0 dBm or step to 0 dBm) over the nominal point | 27 mV | 8 mV | 21 mV |
+| storage peak, highest of 50 samples | 1.280 V | 1.304 V | 1.294 V |
+| margin to 1.32 V | 40 mV | 16 mV | 26 mV |
+| lowest full-current point above 1.22 V | 18 mV | 13 mV | 16 mV |
 
-The fast corner has the least margin above, because its gain stage spreads the full-current point to a sigma of 11.4 mV against 3.9 mV at typical, and one fast sample regulates its -10 dBm charge at 1.19 V. The shunt's own 50 nA point is not measured apart from vlimit's bias, which rises with VSTORE, so the row on it stays open.
+The slow corner has the least margin above. There the wind-up clamp's limit lies close to the 0 dBm full-current point, so the clamp's own mismatch spreads that point to a sigma of 17.3 mV, against 5.3 mV at typical, and one slow sample carries only 48 uA on its way back down from 5 V. A higher limit removes that spread but lowers the release floor (the design failures). At fast, one sample regulates its -10 dBm charge at 1.19 V, and the charge on the on-chip capacitance alone is still rising 2 to 3 ms in, three samples of 50 under 1.08 V. The shunt's own 50 nA point is not measured apart from vlimit's bias, which rises with VSTORE, so the row on it stays open.
 
 ### Crossings
 
-Each block's shortest bench, and the storage bench, ran once outside CI at the crossings of the operating range (`make crossings`, R23, with the rect deck before its start was mended). ss at 1.08 V and 0 C with wcs passives is the slow corner of every run.
+Each block's shortest bench, and the storage benches, ran once outside CI at the crossings of the operating range (`make crossings`). The trip, startup, iref_loop and rect rows are R23's, with the rect deck before its start was mended, and the shunt and storage rows are R30's, on the wind-up clamp. ss at 1.08 V and 0 C with wcs passives is the slow corner of every run.
 
 | bench | ff, 1.08 V, 70 C, bcs | ss, 1.08 V, 0 C, bcs | ff, 1.32 V, 70 C, wcs |
 |---|---|---|---|
@@ -145,16 +155,18 @@ Each block's shortest bench, and the storage bench, ran once outside CI at the c
 | startup: settling after 10 us | 15.8 us | 19.2 us | 24.4 us |
 | startup: settling after 10 ms | settled before the ramp ends | settled before the ramp ends | settled before the ramp ends |
 | iref_loop: peak gain | 0.315 | 0.332 | 0.287 |
-| shunt_dc: full current | 1.265 V | 1.246 V | 1.246 V |
-| shunt_dc: current 50 nA over its 1.0 V value | 1.071 V | 1.184 V | 1.027 V |
-| shunt_dc: least current, 1.32 to 5 V | 7.0 mA | 6.0 mA | 5.8 mA |
-| shunt_loop: phase margin, board and on-chip | 88 and 124 degrees | no operating point | 84 and 131 degrees |
-| storage: peak | 1.285 V | 1.289 V | 1.255 V |
-| storage: ripple | 0.6 mV | 1.3 mV | 4.5 mV |
-| storage: on-chip charge, 2 to 3 ms | 1.246 V | 1.245 V | 0.980 V, still rising, fails |
+| shunt_dc: full current | 1.254 V | 1.260 V | 1.220 V |
+| shunt_dc: current 50 nA over its 1.0 V value | 1.062 V | 1.184 V | 1.015 V |
+| shunt_dc: least current, 1.32 to 5 V | 2.05 mA | 0.77 mA | 2.68 mA |
+| shunt_loop: phase margin, board and on-chip | 88 and 124 degrees | no crossing | 84 and 131 degrees |
+| storage: peak | 1.275 V | 1.290 V | 1.218 V |
+| storage: ripple | 1.2 mV | 1.1 mV | not printed, never reaches 1.2 V at -10 dBm |
+| storage: on-chip charge, 2 to 3 ms | 1.119 V, still rising | 1.245 V | 0.912 V, still rising, fails |
+| storage_hold: charge onto 1 uF | 1.239 V | 1.246 V | 1.192 V |
+| storage_hold: release floor after 10 ms at 1.32 V | 1.167 V | 1.219 V | 1.140 V |
 | rect: output into 240 kohm | 1.248 V, drifting 1.9 mV | no operating point | 1.216 V, drifting 2.6 mV |
 
-The reference and the comparator meet their rows at every crossing. The shunt's full-current point stays at 1.246 to 1.265 V. At ff with wcs passives the on-chip charge is still rising 2 to 3 ms into the run, from 0.98 V, because the integrator climbs on nA. The rect runs were made before the deck started every shunt node at the probe's values, and R26 ran the mended deck at the three corners, which still does not settle.
+The reference and the comparator meet their rows at every crossing. The shunt's full-current point stays at 1.220 to 1.260 V, lowest at ff with wcs passives, where the -10 dBm charge settles just under 1.2 V, so the storage bench prints no floor or ripple there. At ff the on-chip charge is still rising 2 to 3 ms into the run, from 0.91 V with wcs passives, because the integrator climbs on nA. The storage_hold cases hold VSTORE inside the range at every crossing. The rect runs were made before the deck started every shunt node at the probe's values, and R26 ran the mended deck at the three corners, which still does not settle.
 
 ### Planted faults
 
@@ -166,7 +178,7 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 | pair_gate_side | one gate of each A unit of the subtractor pair taken from the INB track | LVS of the drawn subtractor | caught: LVS fails |
 | latch_sizes_swapped | the comparator latch's diode and cross-coupled devices drawn with each other's sizes, so the ratio is 17/19 | row 3, the hysteresis, a figure of the model | caught in R15 and R16: 0.02 to 0.11 mV at the three corners |
 | rect_cut_short | the rect run ended at 0.6 us, before its averaging windows end | row 5 | a miss, on the pending list: signoff counts the cut-short run as an error, not as a failing value |
-| clamp_floor_on_vss | the gate of vlimit's floor follower M57 tied to VSS, so the replica clamp holds nothing | storage_peak | caught in R26; in a copy of commit 7d8be2d the storage peak reached 1.387, 1.420 and 1.383 V at typ, slow and fast |
+| clamp_floor_on_vss | the gate of vlimit's floor follower M57 tied to VSS, so the replica clamp holds nothing | storage_peak | caught in R26; with the wind-up clamp, in a copy of commit cc95c56 with the patch applied (R29), the storage peak reached 1.369, 1.407 and 1.336 V at typ, slow and fast |
 
 ### CI cost
 
@@ -191,7 +203,7 @@ R26, `bash .ci/run` in a clean clone of commit 9620886 with an empty HOME and ..
 | shunt_loop, startup, idle, bias, headroom | 13 | 2.1 | | |
 | model (its own command) and the faults | | not timed | | |
 
-The device count of each leaf, as simulated in the whole-macro runs: dickson4 17, vlimit 59 (4 of them HBT instances, 78 with 40 before), envdet_pair 15 and subtractor 9 after the finger merge, schmitt 16, iref 17. Every device costs about the same per step, so the shunt's new reference took only about 12% off a whole-macro step (R20), and the storage runs at fast and the three antenna runs, 13.4 us of RF in place of 9.4 us, add to the total. The antenna bench is split into its set run, its clear run and the forced start, which go side by side.
+The device count of each leaf, as simulated in the whole-macro runs: dickson4 17, vlimit 61 (4 of them HBT instances, 78 with 40 before), envdet_pair 15 and subtractor 9 after the finger merge, schmitt 16, iref 17. Every device costs about the same per step, so the shunt's new reference took only about 12% off a whole-macro step (R20), and the storage runs at fast and the three antenna runs, 13.4 us of RF in place of 9.4 us, add to the total. The antenna bench is split into its set run, its clear run and the forced start, which go side by side.
 
 Six attempts are recorded: the five of the landed macro (shorter rect and harvest windows, the probe out of their transients, KLU, the solver study, the wake35 stop) and the reference with four HBT instances. The cost stays open, and the next step is a shunt with fewer devices, since its devices still take about a third of every whole-macro step (in R20's first set the slice took 86.5 s with the new reference and 52.4 s with no shunt).
 
@@ -201,7 +213,7 @@ Six attempts are recorded: the five of the landed macro (shorter rect and harves
 - The behavioural model in model/ takes the detector's static curve, its gate swing from a small-signal run, the trips from the trip bench and the current from the operating point at each corner, and meets row 7 at every corner. It puts the one-branch wake threshold at -32.8 to -33.4 dBm. doc/datasheet.md holds the datasheet.
 - WAKE meets row 1 at every corner on the extracted core, with at least 1.1 us in hand at slow. A branch match tuned to the small-signal peak of the extracted core's input (24 nH) lost output difference at fast, because the gate capacitance grows over a large swing, so the match stays at 21 nH.
 - The replica now runs at the detectors' drain voltage, so the detectors carry the 150 nA that their ratio sets. The comparator's ratio is 19/17, which centres the hysteresis at 6.4 mV, and every one of 300 samples lies inside 4.4 to 8.7 mV.
-- The shunt regulator vlimit holds the storage node through every change of harvested power that the storage bench makes, at every corner and over 50 samples at typical, and in 49 of 50 samples at fast (below). Its reference uses four HBT instances in place of 40. Its own rest current still rises with VSTORE below the trip, and the shunt_loop bench cannot yet find the integrating loop's operating point at every corner, so those rows stay open.
+- The shunt regulator vlimit holds the storage node through every change of harvested power that the storage bench makes, at every corner and over 50 samples at typical and slow, and in 49 of 50 samples at fast. A charge onto 1 uF and the release of a node held at 1.32 V settle inside the range at every corner (storage_hold), because the wind-up clamp bounds the integrator. Its reference uses four HBT instances in place of 40. Its own rest current still rises with VSTORE below the trip, and the shunt_loop bench cannot yet find the integrating loop's operating point at every corner, so those rows stay open.
 - The estimated wire loads of spice/wurx_active.spice stand for the routes between the blocks, which no drawn cell covers yet, so they stay.
 
 ## Use

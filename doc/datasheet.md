@@ -34,13 +34,13 @@ The kit rates every sg13_lv device at 1.5 V across each pair of terminals. The p
 
 | parameter | max | binding device and corner | source | run |
 |---|---|---|---|---|
-| power on RFA or RFB, at the branch port | -1.6 dBm | gate to drain of the detector at its gate's negative peak, fast | extracted | R13 |
+| power on RFA or RFB, at the branch port | not rated | at -1.6 dBm the detector's gate-to-drain voltage passes 1.5 V at fast on the rise of a burst | extracted | R13 |
 | power on RFH, at the harvester port | +6 dBm | a pump capacitor of dickson4 (RF to a pump node) at +6.3 dBm, fast | schematic | R13 |
 | VSTORE | 1.5 V | every LV device of the shunt and the active part sits across it | | |
 
-- The branch rating is +6.6 dBm at typ and +9.7 dBm at slow. At fast the detector's gate swing is 0.66 V at -5 dBm (1.43 V across the pair) and 0.91 V at 0 dBm (1.53 V).
+- The branch runs read every pair over the last microsecond of a steady tone, where the detector's gate-to-drain voltage reaches 1.5 V at -1.6 dBm at fast, +6.6 dBm at typ and +9.7 dBm at slow. On the rise of a burst the gate swings at once while OUTA still sits near its quiescent level, so the voltage is larger then, and these powers give no rating.
 - The harvester runs hold VSTORE at 1.5 V and step RFH from 0 to +10 dBm, since the harvest bench found no settled point above 0 dBm. The surplus into the held node turns positive at +8.0, +7.7 and +7.4 dBm (typ, slow, fast), so a free node would pass 1.5 V above those powers, and a pump capacitor reaches 1.5 V first, at +7.2, +8.0 and +6.3 dBm. The held node makes these figures conservative, because below the crossing the free node sits a little under 1.5 V. They hold for a settled node only.
-- The start from 5 V that the storage and shunt_dc benches make is a DC check that the shunt has no off state, not an operating condition. At 5 V (`make overvoltage`, R24) these LV devices of vlimit pass 1.5 V across a pair at every corner: MP1, MQ, MS1 to MS3, MS5, MD5, MN2, MP4 and MKG of the reference, M53 and M57 of the replica floor, M60, and M29 and M30 of the overvoltage clamp, with M42 and M44 (typ and fast) and M58 (slow) just over it. The thick-oxide shunt M17 sees 5.0 V and the thick-oxide follower MF 3.2 to 3.7 V there.
+- The start from 5 V that the storage and shunt_dc benches make is a DC check that the shunt has no off state, not an operating condition. At 5 V (`make overvoltage`, R29) these LV devices of vlimit pass 1.5 V across a pair at every corner: MP1, MQ, MS1 to MS3, MS5, MD5, MN2 and MKG of the reference, M53 and M57 of the replica floor, MB3 of the wind-up clamp, M60, and M29 and M30 of the overvoltage clamp, with M42 and M44 (typ and fast) just over it. The thick-oxide shunt M17 sees 5.0 V there, and the thick-oxide follower MF and MW3 4.4 to 4.8 V, because M60 holds e near VSTORE.
 
 ## Operating conditions
 
@@ -49,10 +49,10 @@ The kit rates every sg13_lv device at 1.5 V across each pair of terminals. The p
 | VSTORE, active supply | 1.08 | 1.32 | V |
 | temperature | 0 | 70 | C |
 | harvester power at RFH's board match, to hold VSTORE | -10 | 0 | dBm |
-| branch power at each branch port, for row 1 | -30 | -1.6 | dBm |
+| branch power at each branch port, for row 1 | -30 | | dBm |
 | storage capacitor on VSTORE | 100 | | nF |
 
-Branch power is referred to the branch port, the output arm of the board's divider. The harvester's upper power is the highest that the storage rows step to, with 100 nF on VSTORE (R21). The antenna bench shows what the board's banks ask of the antenna (see below).
+Branch power is referred to the branch port, the output arm of the board's divider, and branch power above -30 dBm is not rated. The harvester's upper power is the highest that the storage rows step to, with 100 nF on VSTORE (R29). The antenna bench shows what the board's banks ask of the antenna (see below).
 
 ## Electrical characteristics
 
@@ -60,34 +60,39 @@ Each figure names its corner, its source and its run. The corners are tt, 1.20 V
 
 | parameter | condition | typ | slow | fast | limit | source | run |
 |---|---|---|---|---|---|---|---|
-| WAKE set after A steps on | -30 dBm, VSTORE precharged, -10 dBm on RFH | 2.19 us | 2.91 us | 1.87 us | 4 us or less | extracted | R9 |
-| WAKE clear after the swap to B | as above | 1.67 us | 2.43 us | 1.03 us | 4 us or less | extracted | R9 |
+| WAKE set after A steps on | -30 dBm, VSTORE precharged, -10 dBm on RFH | 2.19 us | 2.91 us | 1.85 us | 4 us or less | extracted | R29 |
+| WAKE clear after the swap to B | as above | 1.67 us | 2.43 us | 1.04 us | 4 us or less | extracted | R29 |
 | decision offset sigma | 50 samples at typ | 1.36 mV | | | 2.5 mV or less | extracted | R9 |
 | decision offset sigma | 300 samples at typ | 1.25 mV | | | 2.5 mV or less | extracted | R2 |
-| hysteresis at the detector outputs | | 6.40 mV | 5.85 mV | 5.56 mV | 4 to 10 mV | extracted | R9 |
-| falling trip above zero signal | | 5.02 mV | 4.44 mV | 7.29 mV | 0 mV or more | extracted | R9 |
+| hysteresis at the detector outputs | on the trip bench's ramp | 6.40 mV | 5.85 mV | 5.56 mV | 4 to 10 mV | extracted | R9 |
+| falling trip above zero signal | on the trip bench's ramp | 5.02 mV | 4.44 mV | 7.29 mV | 0 mV or more | extracted | R9 |
 | falling trip, lowest of 300 samples | | 1.84 mV | | | 0 mV or more | extracted | R2 |
-| current with no RF | 1.2 V, 27 C, whole macro | 1.24 uA | | | 1.6 uA or less | extracted | R9 |
-| rectifier output into 240 kohm | -10 dBm, shunt in place | 1.278 V | 1.266 V | 1.293 V | 1.2 V or more | schematic | R9 |
+| current with no RF | 1.2 V, 27 C, whole macro | 1.33 uA | | | 1.6 uA or less | extracted | R29 |
+| rectifier output into 240 kohm | -10 dBm, shunt in place, 1.2 us run, not settled | 1.253 V | 1.435 V | 1.239 V | 1.2 V or more (open) | schematic | R29 |
 | rectifier efficiency, best of 70 to 130 kohm | -10 dBm | 19.0% | 15.9% | 23.2% | 20% or more (stretch, unmet) | schematic | R9 |
 | reference start-up after a 10 us ramp | | 23.5 us | 27.1 us | 17.8 us | 50 us or less | schematic | R9 |
-| shunt full-current voltage | the 0 dBm surplus | 1.245 V | 1.239 V | 1.265 V | 1.32 V or less | schematic | R21 |
-| shunt full-current voltage, 50 samples | | 1.237 to 1.254 V | 1.231 to 1.249 V | 1.239 to 1.288 V | 1.32 V or less | schematic | R21 |
-| shunt current 50 nA over its 1.0 V value | | 1.180 V | 1.078 V | 1.071 V | 1.22 V or more (unmet) | schematic | R21 |
-| shunt loop phase margin | with the board capacitor | 93 deg (-10 dBm) | not measured | 88 deg | 45 deg or more (open) | schematic | R21 |
-| storage voltage harvesting | -10 dBm, 1 nF | 1.280 V | 1.294 V | 1.274 V | 1.32 V or less | extracted | R9 |
+| shunt full-current voltage | the 0 dBm surplus | 1.245 V | 1.254 V | 1.254 V | 1.32 V or less | schematic | R29 |
+| shunt full-current voltage, 50 samples | | 1.238 to 1.272 V | 1.233 to 1.299 V | 1.236 to 1.267 V | 1.32 V or less | schematic | R29 |
+| shunt current 50 nA over its 1.0 V value | | 1.181 V | 1.203 V | 1.062 V | 1.22 V or more (unmet) | schematic | R29 |
+| shunt loop phase margin | with the board capacitor | not measured | 75 deg, break check fails | 88 deg | 45 deg or more (open) | schematic | R29 |
+| storage voltage harvesting | -10 dBm, 1 nF | no operating point | no operating point | 1.239 V | 1.32 V or less (open) | extracted | R29 |
 | storage voltage harvesting | 0 dBm, 1 nF | 1.282 V | 1.294 V | 1.282 V | 1.32 V or less | extracted | R8 |
-| storage peak, charges and steps between -10 and 0 dBm | 100 nF | 1.271 V | 1.262 V | 1.285 V | 1.32 V or less | extracted | R21 |
-| the same, highest of 50 samples | 100 nF | 1.279 V | 1.272 V | 1.314 V | 1.32 V or less | extracted | R21 |
-| storage floor after first reaching 1.2 V | 100 nF | 1.200 V | 1.200 V | 1.200 V | 1.08 V or more | extracted | R21 |
-| storage ripple over a settled millisecond | 100 nF | 3.4 mV | 7.4 mV | 0.6 mV | 10 mV or less | extracted | R21 |
-| storage voltage, on-chip capacitance only | -10 dBm, 2 to 3 ms | 1.245 V | 1.248 V | 1.246 V | 1.08 to 1.32 V | extracted | R21 |
+| storage peak, charges and steps between -10 and 0 dBm | 100 nF | 1.272 V | 1.262 V | 1.275 V | 1.32 V or less | extracted | R29 |
+| the same, highest of 50 samples | 100 nF | 1.280 V | 1.304 V | 1.294 V | 1.32 V or less | extracted | R29 |
+| storage floor after first reaching 1.2 V | 100 nF | 1.200 V | 1.200 V | 1.200 V | 1.08 V or more | extracted | R29 |
+| storage ripple over a settled millisecond | 100 nF | 3.0 mV | 3.0 mV | 1.2 mV | 10 mV or less | extracted | R29 |
+| storage voltage, on-chip capacitance only | -10 dBm, read over 2 to 3 ms, after the overshoot at slow | 1.246 V | 1.248 V | 1.119 V, still rising | 1.08 to 1.32 V | extracted | R29 |
+| storage voltage after a charge from 0 V | -10 dBm, 1 uF, last 5 ms | 1.245 V | 1.237 V | 1.239 V | 1.08 to 1.32 V | extracted | R29 |
+| lowest storage voltage after a release from 1.32 V | held 10 ms, then 100 nF at -10 dBm | 1.188 V | 1.219 V | 1.167 V | 1.08 V or more | extracted | R29 |
+| the same, lowest of 20 samples | | 1.134 V | | 1.142 V | 1.08 V or more | extracted | R29 |
 | detector output difference | -30 dBm on A, B silent | 23.9 mV | 23.5 mV | 21.6 mV | | extracted | R10 |
 | the same, from the model | | 21.2 mV | 20.1 mV | 22.4 mV | | model | R10 |
 | model against transistors | | 11.7% | 14.6% | 3.9% | 20% or less | model | R10 |
 | wake threshold, one branch | | -33.1 dBm | -33.4 dBm | -32.8 dBm | | model | R10 |
 | wake at -35 dBm | | no wake | no wake | no wake | 4 us or less (stretch, unmet) | extracted | R9 |
 | input-referred noise, an estimate from .noise | | -54.2 dBm | | | | extracted | R11 |
+
+The hysteresis and falling-trip figures are read on the trip bench's ramps, the first of 12 ms. The comparator regenerates slowly near its trips, so the ramp reads above the static trips, most at slow.
 
 The model reads 12 to 15% low at typ and slow, so the transistors' threshold lies about 0.5 dB below the model's there. At typ the transistors give 8.76 mV at -35 dBm and 23.9 mV at -30 dBm (R12), which puts their one-branch threshold near -33.7 dBm.
 
@@ -172,9 +177,9 @@ The detector pair, the PMOS loads and the replica form one array, and the subtra
 
 - WAKE is a CMOS output in the VSTORE domain, rated for one sg13g2_buf_1 input and 50 fF. The benches run that buffer from its own supply at the corner's voltage, so its current is not the macro's.
 - The board needs, per branch, a bank and an L-match of a shunt 65 fF and a series 21 nH (Q of 20 or better), and for the harvester a series 22 nH. The branch match is tuned on the extracted core's input, and a tune for its small-signal peak loses swing at -30 dBm, because the detector gate's capacitance grows over the cycle.
-- VSTORE needs 100 nF of ceramic capacitance on the board, close to the macro. The storage rows are run with it, and the shunt also holds the node with only its 10 pF on chip, as a bonded part does before the capacitor is fitted.
-- The storage node must be precharged, or filled by the harvester, to 1.08 V or more before WAKE is valid. The reference starts within 50 us of a 10 us ramp.
-- The shunt holds VSTORE under 1.32 V through charges from 0 V at -10, -6 and 0 dBm and through steps between -10 and 0 dBm, and the step back leaves it at 1.2 V or more (R21). Its own current rises with VSTORE below the trip, and the whole macro draws 1.33 uA at 1.2 V at typ (R21) against 1.24 uA with the earlier shunt.
+- VSTORE needs 100 nF or more of ceramic capacitance on the board, close to the macro. The storage rows are run with 100 nF, and a charge onto 1 uF from 0 V settles inside the range at every corner (R29). With only its 10 pF on chip, as a bonded part has before the capacitor is fitted, a charge overshoots 1.32 V at slow before the shunt settles the node, and at fast it is still rising 2 to 3 ms into the charge (R29).
+- The storage node must be precharged, or filled by the harvester, to 1.08 V or more before WAKE is valid. A precharge may be held anywhere up to 1.32 V: after 10 ms at 1.32 V the released node dips to 1.167 V at worst and settles inside the range (R29). The reference starts within 50 us of a 10 us ramp.
+- The shunt holds VSTORE under 1.32 V through charges from 0 V at -10, -6 and 0 dBm and through steps between -10 and 0 dBm, and the step back leaves it at 1.2 V or more (R29). Its own current rises with VSTORE below the trip, and the whole macro draws 1.33 uA at 1.2 V at typ (R29).
 
 ## Runs
 
@@ -189,6 +194,5 @@ The detector pair, the PMOS loads and the replica form one array, and the subtra
 | R13 | `make absmax`, whose fast run at -5 dBm was first run on its own | 5999c49 with the stress benches as committed |
 | R15 | `bash .ci/run` in a clean clone, empty HOME, which reproduced every R9, R10 and R14 figure above | 94e0891 |
 | R14 | `signoff sim signoff/wurx.toml antenna antenna_banks` at typ, and antenna_banks at slow and fast, on the antenna bench as committed | 5999c49 with the antenna bench of 94e0891 |
-| R21 | storage and shunt_dc over 50 samples at every corner, shunt_loop and idle, on the final shunt | d9fbfb2 |
-| R24 | `make overvoltage` | d9fbfb2 |
+| R29 | the wake bench, storage_hold, storage and shunt_dc at every corner and over samples, shunt_loop, idle, shunt_5v, rect and harvest, on the wind-up clamp | cc95c56 |
 | R25 | the antenna bench's set, clear and forced-start runs at typ, on the earlier shunt | f89da0d and 6a6923d |

@@ -219,10 +219,24 @@ With only the capacitor from VDD on the integrating node, the node followed VSTO
 MN1 and MN2 at 20 um length leaked enough at fast for MP4 to charge the output node at low supply. They are back at 200 um.
 
 ## The start from 5 V left the storage node low
-Falling from 5 V, the charge on the output node's capacitors coupled down and VSTORE stayed at 0.77 to 0.84 V. A ceiling on the node (M59 and M58 from the replica's gate line), the clamp's pull-up moved onto the shunt gate and a weak feed M60 from the clamp fixed it. Without M60 the slow corner hung at 2.6 to 2.8 V, and with M60 at 0.5u/40u it fell to 0.81 V, so M60 is 0.5u/100u. This is the most sensitive part of the cell.
+Falling from 5 V, the charge on the output node's capacitors coupled down and VSTORE stayed at 0.77 to 0.84 V. A ceiling on the node (M59 and M58 from the replica's gate line), the clamp's pull-up moved onto the shunt gate and a weak feed M60 from the clamp fixed it. Without M60 the slow corner hung at 2.6 to 2.8 V, and with M60 at 0.5u/40u it fell to 0.81 V, so M60 is 0.5u/100u. This is the most sensitive part of the cell. The wind-up clamp on e has since taken the ceiling's place.
 
 ## The gain stage's rest current rose with the storage voltage
 The replica floor puts the follower near 50 nA at rest, and its current is exponential in the floor, which follows the bias line and so VSTORE. vlimit draws 78, 96 and 135 nA at 1.0, 1.1 and 1.2 V at typical, so its current passes its 1.0 V value by 50 nA at 1.19 V at typical and 1.07 V at fast, below the 1.22 V that the shunt_on row holds, although the shunt device itself passes well under 1 nA there. A smaller floor follower (0.5u/1u) gave 1.239, 1.240 and 1.153 V at typical, slow and fast, and 0.5u/4u gave 1.246, 1.233 and 1.183 V but lost the least current above 1.32 V at slow and the fast storage run did not start. A floor follower of 0.7u/1u with a narrower ceiling gave 1.239 V at typical and 1.144 V at fast, and raised the fast storage peak from 1.301 to 1.315 V. None was taken, and the row stays open.
+
+## The storage node latched at 0.72 V at slow
+At ss and 0 C the reference stack has no headroom below about 0.8 V. x4 then sits under the divider tap b, the error pair charges the integrating node e, and the gain stage turns the shunt on until it sinks the whole harvest, near 0.72 V. A charge onto 1 uF at -10 dBm crosses that region slowly enough for e to wind up there. A precharge held above the trip winds e up to its ceiling (1.23 V after 100 ms at 1.32 V, against 0.65 V in regulation), so its release falls through the same region. The storage bench charged only 100 nF, which passes 0.8 V in a few milliseconds, and started its other cases from probe operating points or from 5 V, so no bench met the state. On the previous vlimit the storage_hold bench gave a charge onto 1 uF that stayed at 0.723 V and a release floor of 0.712 V at slow, and release floors of 0.631 V at typ and 1.020 V at fast.
+
+The fix bounds e rather than the pair. MB3 copies about 1/64 of the follower current against five units of the NMOS bias line, and MW2 and MW3 sink from e only the excess. The limit follows the bias line, so below about 1 V the shunt carries nA whatever the pair does, and at 1.32 V g reaches 0.9 to 1.0 V (1.3 mA or more in the shunt) and e stops 24 to 32 mV past the full-current point. The attempts on the way:
+- A guard that shorted the pair's output while the top PTAT follower carried under half a unit (MF3's drain into a mirror against one unit) changed no figure once the clamp was in, so its four devices were left out.
+- Thin-oxide switches of 0.5u/2u to 0.5u/10u with 10 to 40 mV on their gates leaked 1 to 4 nA into n1 and e at ff and 70 C, against an integrator of 1 to 2 nA, and held the fast shunt off at 1.6 V. MW2 and MW3 are thick oxide.
+- A threshold of 30 to 60 NMOS units on nb loaded the bias line through gate leakage and lifted x4 by up to 48 mV at ff and 70 C. With MB3 at 1/64, five units suffice.
+- A thick-oxide replica of the shunt on half the gate voltage clamped the fast corner at g = 0.45 V (5 uA), because the corners spread its threshold more than the divided gate moves.
+- With the ceiling M58 and M59 kept beside the clamp, the start from 5 V at slow ran up to 1.95 V before it settled and left 17.6 mV of ripple in its last millisecond. The ceiling is removed. It had sat within 0.1 V of the fast corner's operating point, so without it the fast charge on the on-chip capacitance alone reads 1.119 V over 2 to 3 ms, against 1.246 V before.
+- Six and seven units in place of five lowered the release floor to 1.18 to 1.19 V and 1.06 to 1.10 V in a reduced deck (vlimit, the Norton fit and 1 Mohm in place of the active part), because the limit then lets g reach VDD and e winds on past it. On the full bench six units gave release floors of 1.117, 1.151 and 1.113 V at typ, slow and fast, and 1.035 and 1.070 V in the worst of 20 samples at typ and fast, while they moved the slow full-current point back to 1.238 V with a sigma of 5.3 mV. Five units were kept, which leave the slow full-current point on the clamp (1.254 V, a sigma of 17.3 mV over 50 samples).
+- MB3 at 1u/8u matched better at typical (a full-current sigma of 3.8 mV over 50 samples) but moved the limit down at slow (a full-current point of 1.262 V) and up at typ and fast (release floors of 1.168 and 1.114 V), because a longer sense device shifts its threshold against the 0.5 um MB1 with the corner. MB3 at 1u/4u against ten units spread the slow full-current point to a sigma of 21 mV.
+
+The same reduced deck, which is not committed, settled at 1.237 to 1.251 V at slow after a charge onto 10 uF, a release at 0 dBm and a 100 ms hold at 1.27 V, the other cases that met the latch. A 100 ms hold at 1.32 V left release floors of 1.188 V at typ and 1.167 V at fast, against 1.233 and 1.228 V after 10 ms.
 
 ## meas printed each trip twice
 A meas line in ngspice prints its own result, and the shunt_dc deck then echoed the same name, so each sample gave two on_v and two full_v values, and the trip sigma rows could not take a sigma. The crossings are measured under other names now, and each figure is printed once.
