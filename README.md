@@ -184,6 +184,8 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 
 R22, the clean-clone run of commit 9620886 pinned to two cores (`taskset -c 0,1`, which signoff then also uses), with an empty HOME and ../shared beside it, had not finished after 128 minutes, when the session's time ran out: its three wake runs alone took 100.3 minutes, against 62.0 in R18. From its 33rd minute a second clean-clone run of the same commit (R26) ran beside it on the other six cores, so its times are not clean either. The bounds of 90 minutes and 160 CPU minutes are not met, and the cost stays on the pending list.
 
+R31, `bash .ci/run` in a clean clone of commit f64666f with an empty HOME and ../shared beside it, pinned to two cores (`taskset -c 0,1`), 2026-12-25, took 119 minutes and 234 CPU minutes. It ended SIGNOFF OPEN with exit 0, with every failing item on the pending list, both drawn cells ended SIGNOFF PASS, startup_open, latch_sizes_swapped and clamp_floor_on_vss were caught, and rect_cut_short stayed the listed miss. This is the first two-core run to finish, and it misses both bounds.
+
 R26, `bash .ci/run` in a clean clone of commit 9620886 with an empty HOME and ../shared beside it, under `taskset -c 2-7`, 2026-12-24, took 63.5 minutes and 354 CPU minutes beside R22. It ended SIGNOFF OPEN with exit 0, with every failing item on the pending list, both drawn cells ended SIGNOFF PASS, startup_open, latch_sizes_swapped and clamp_floor_on_vss were caught, and rect_cut_short stayed the listed miss. rect_eff, which holds no part that changed, took 12.7 CPU minutes against 8.6 in R19, so this machine ran about 1.5 times slower than R19's. The table is R26's: each bench's time is the sum over its ngspice runs, from the deck's writing to the log's last write, with six runs at a time, and the start and end are minutes into the sign-off run.
 
 | bench | runs | minutes | start | end |
