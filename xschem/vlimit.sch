@@ -471,7 +471,7 @@ C {lab_pin.sym} 6820 -730 0 0 {name=w17 sig_type=std_logic lab=excess}
 C {lab_pin.sym} 6780 -760 0 0 {name=w18 sig_type=std_logic lab=a1}
 C {lab_pin.sym} 6820 -790 0 0 {name=w19 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 6820 -760 0 1 {name=w20 sig_type=std_logic lab=VDD}
-T {about 1/64 of the follower current} 6880 -780 0 0 0.2 0.2 {}
+T {W/L at 1/64 of MB1, so it senses the follower current} 6880 -780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 6800 -460 0 0 {name=MW1 l=200u w=0.5u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6820 -490 0 0 {name=w21 sig_type=std_logic lab=excess}
 C {lab_pin.sym} 6780 -460 0 0 {name=w22 sig_type=std_logic lab=nb}

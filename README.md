@@ -127,7 +127,7 @@ vlimit is a shunt regulator across VSTORE, with its sense on a rhigh divider (R1
 - A thick-oxide follower MF into R7, mirrored 1:2 onto the shunt gate against R8, gives up to 16 from e to the gate. The stage is linear in e, with no threshold.
 - The shunt M17 is one thick-oxide NMOS of 120u/0.45u near weak inversion. It carries 15 to 105 uA in about 0.1 V of gate and leaks pA at rest.
 - A replica of MF at 1/25 of its width, fed two units of the bias, sets a floor on e through the follower M57, so a charge starts the gain stage near its threshold.
-- A wind-up clamp bounds e from above. MB3 copies about 1/64 of the follower current against five units of the NMOS bias line, and MW2 and MW3 sink from e only the excess. At 1.32 V the gate then reaches 0.9 to 1.0 V (1.3 mA or more in the shunt) and e stops 24 to 32 mV past the full-current point, so a precharge held above the trip leaves little to unwind. The limit follows the bias line, so below about 1 V, where the reference stack has no headroom and the pair drives e up, the shunt carries nA and cannot hold VSTORE low.
+- A wind-up clamp bounds e from above. MB3, at 1/64 of MB1's W/L, senses the follower current against five units of the NMOS bias line, and MW2 and MW3 sink from e only the excess. At 1.32 V the gate then reaches 0.9 to 1.0 V (1.3 mA or more in the shunt) and e stops 24 to 32 mV past the full-current point, so a precharge held above the trip leaves little to unwind. The limit follows the bias line, so below about 1 V, where the reference stack has no headroom and the pair drives e up, the shunt carries nA and cannot hold VSTORE low.
 - A weak feed from the overvoltage clamp lets a start from 5 V return to the range.
 - The overvoltage clamp of six long PMOS diodes pulls the gate up above 2.6 to 3.5 V, so the shunt has no off state up to 5 V.
 

@@ -227,7 +227,7 @@ The replica floor puts the follower near 50 nA at rest, and its current is expon
 ## The storage node latched at 0.72 V at slow
 At ss and 0 C the reference stack has no headroom below about 0.8 V. x4 then sits under the divider tap b, the error pair charges the integrating node e, and the gain stage turns the shunt on until it sinks the whole harvest, near 0.72 V. A charge onto 1 uF at -10 dBm crosses that region slowly enough for e to wind up there. A precharge held above the trip winds e up to its ceiling (1.23 V after 100 ms at 1.32 V, against 0.65 V in regulation), so its release falls through the same region. The storage bench charged only 100 nF, which passes 0.8 V in a few milliseconds, and started its other cases from probe operating points or from 5 V, so no bench met the state. On the previous vlimit the storage_hold bench gave a charge onto 1 uF that stayed at 0.723 V and a release floor of 0.712 V at slow, and release floors of 0.631 V at typ and 1.020 V at fast.
 
-The fix bounds e rather than the pair. MB3 copies about 1/64 of the follower current against five units of the NMOS bias line, and MW2 and MW3 sink from e only the excess. The limit follows the bias line, so below about 1 V the shunt carries nA whatever the pair does, and at 1.32 V g reaches 0.9 to 1.0 V (1.3 mA or more in the shunt) and e stops 24 to 32 mV past the full-current point. The attempts on the way:
+The fix bounds e rather than the pair. MB3, at 1/64 of MB1's W/L, senses the follower current against five units of the NMOS bias line, and MW2 and MW3 sink from e only the excess. The limit follows the bias line, so below about 1 V the shunt carries nA whatever the pair does, and at 1.32 V g reaches 0.9 to 1.0 V (1.3 mA or more in the shunt) and e stops 24 to 32 mV past the full-current point. The attempts on the way:
 - A guard that shorted the pair's output while the top PTAT follower carried under half a unit (MF3's drain into a mirror against one unit) changed no figure once the clamp was in, so its four devices were left out.
 - Thin-oxide switches of 0.5u/2u to 0.5u/10u with 10 to 40 mV on their gates leaked 1 to 4 nA into n1 and e at ff and 70 C, against an integrator of 1 to 2 nA, and held the fast shunt off at 1.6 V. MW2 and MW3 are thick oxide.
 - A threshold of 30 to 60 NMOS units on nb loaded the bias line through gate leakage and lifted x4 by up to 48 mV at ff and 70 C. With MB3 at 1/64, five units suffice.
