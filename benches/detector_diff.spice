@@ -14,6 +14,11 @@ xbankb pb qb 0 bank
 xmatcha qa rfa 0 match_branch
 xmatchb qb rfb 0 match_branch
 
+* RF PIN WIRING
+* The macro's wire load on RFA and RFB, as wurx has it, which the branch match sees
+xwrfa rfa 0 cparasitic c=20f
+xwrfb rfb 0 cparasitic c=20f
+
 * SOLVER
 * The charge tolerance is raised so that nodes with no RF on them stop cutting the step.
 .option chgtol=1e-12 trtol=15

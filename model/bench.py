@@ -43,8 +43,9 @@ def preamble(title, header, netlist):
 """
 
 
-# The active part with its board on both branches and the SoC's buffer on WAKE, as in the
-# RF benches. Source A is named so that each deck can drive it.
+# The active part with its board on both branches, the macro's wire load on RFA and RFB as wurx
+# has it, and the SoC's buffer on WAKE, as in the RF benches. Source A is named so that each deck
+# can drive it.
 ACTIVE = """
 rsrca srca pa 50
 rsrcb pb 0 50
@@ -52,6 +53,8 @@ xbanka pa qa 0 bank
 xbankb pb qb 0 bank
 xmatcha qa rfa 0 match_branch
 xmatchb qb rfb 0 match_branch
+xwrfa rfa 0 cparasitic c=20f
+xwrfb rfb 0 cparasitic c=20f
 vdd vdd 0 {vdd}
 xdut rfa rfb vdd wake 0 wurx_active
 vsoc soc 0 {vdd}
