@@ -21,7 +21,11 @@ xwrfb rfb 0 cparasitic c=20f
 
 * SOLVER
 * The charge tolerance is raised so that nodes with no RF on them stop cutting the step.
-.option chgtol=1e-12 trtol=15
+* Behind the pin wiring the branch match peaks near the carrier at fast, and Gear at 20 ps damps
+* it: the gate swing at -60 dBm reads 12% under the small-signal run there. The trapezoidal rule
+* at 10 ps, as in the antenna decks, agrees with that run within 0.6% at every corner and with
+* Gear at 5 ps within 0.8% on the output difference, at about 1.4 times the time of Gear at 20 ps.
+.option chgtol=1e-12 trtol=15 method=trap
 
 vdd vdd 0 {vdd}
 xdut rfa rfb vdd wake 0 wurx_active
@@ -31,7 +35,7 @@ cwake wake 0 50f
 
 .save v(xdut.outa) v(xdut.outb)
 .control
-tran 1n 3u 0 20p
+tran 1n 3u 0 10p
 let vd = v(xdut.outb) - v(xdut.outa)
 meas tran vd_rest avg vd from=0 to=0.1u
 meas tran vd_early avg vd from=2u to=2.5u

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import json
+import math
 import os
 import re
 import subprocess
@@ -10,7 +11,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import spice
 from wurx import (Decision, Detector, ModelError, agreement_pct, interpolate,
-                  thermal_voltage, wake_threshold)
+                  source_amplitude, thermal_voltage, wake_threshold)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GATE_SWEEP = (0.0, 0.6, 0.0005)     # forced detector gate bias, volts
@@ -18,6 +19,11 @@ LOAD_STEP = 0.0005                 # forced detector output, volts
 OFF_GATE_V = -0.3
 SLOPE_HALF_STEP = 0.005            # for n, either side of the bias
 SETTLED = 0.01                  # largest change of vd between the last two windows, relative
+CARRIER_HZ = 2.45e9
+SWING_DBM = (-40, -35, -30, -25, -20, -15)  # the staircase of branch powers on A
+SWING_STEP_S = 0.2e-6           # each power's dwell; the swing settles to 0.1% within 0.18 us
+SWING_RAMP_S = 20e-9            # rise from one power to the next
+SWING_PERIODS = 24              # carrier periods at the end of each dwell that give its fundamental
 
 
 def setting(name):
@@ -65,9 +71,62 @@ cwake wake 0 50f
 
 # CHARACTERISATION
 # The operating point gives the detector bias and the current drawn, and a small-signal run the
-# gate swing per volt of source. A lone pair on a forced gate bias gives the static curve from
-# gate to output, and another with its detectors off the current of the diode load against the
-# output voltage, so that the detector current along the curve is known.
+# gate gain per volt of source, which is printed only. A staircase of powers on A gives the gate's
+# fundamental at each, the swing that the model takes. A lone pair on a forced gate bias gives the
+# static curve from gate to output, and another with its detectors off the current of the diode
+# load against the output voltage, so that the detector current along the curve is known.
+def staircase():
+    """The source envelope as PWL points, and each power's window for the fundamental."""
+    points = ["0 0"]
+    windows = []
+    start_s = 0.0
+    for power_dbm in SWING_DBM:
+        amplitude = source_amplitude(power_dbm)
+        end_s = start_s + SWING_STEP_S
+        points += [f"{start_s + SWING_RAMP_S:.6e} {amplitude:.6e}", f"{end_s:.6e} {amplitude:.6e}"]
+        windows.append((end_s - SWING_PERIODS / CARRIER_HZ, end_s))
+        start_s = end_s
+    return " ".join(points), windows, start_s
+
+
+def swing_deck(header, netlist):
+    envelope, windows, stop_s = staircase()
+    option, step = solver()
+    lines = [option,
+             f"venva enva 0 pwl({envelope})",
+             f"bsrca srca 0 v=v(enva)*sin(2*pi*{CARRIER_HZ:g}*time)",
+             ".save v(xdut.xenv.ga)",
+             ".control",
+             f"tran 1n {stop_s:.6e} 0 {step}",
+             f"let carrier_c = cos(2*pi*{CARRIER_HZ:g}*time)",
+             f"let carrier_s = sin(2*pi*{CARRIER_HZ:g}*time)",
+             "let swing_c = v(xdut.xenv.ga) * carrier_c",
+             "let swing_s = v(xdut.xenv.ga) * carrier_s"]
+    for index, (start_s, end_s) in enumerate(windows):
+        span = f"from={start_s:.6e} to={end_s:.6e}"
+        lines += [f"meas tran mean_{index} avg v(xdut.xenv.ga) {span}"]
+        lines += [f"meas tran {name}_{index} integ {name} {span}"
+                  for name in ("swing_c", "swing_s", "carrier_c", "carrier_s")]
+    lines += [".endc", ".end"]
+    deck = preamble("WURX model gate swing against power", header, netlist) + ACTIVE
+    return deck + "\n".join(lines) + "\n", windows
+
+
+# The gate's fundamental over each window, per volt of the source's open-circuit amplitude. The
+# gate's mean times the carrier's own integral, on the same time points, is taken off each
+# product, so that the quadrature's error on the 0.1 to 0.2 V of bias does not read as swing.
+def swing_gains(log, windows, where):
+    gains = []
+    for index, ((start_s, end_s), power_dbm) in enumerate(zip(windows, SWING_DBM)):
+        value = {name: spice.figure(log, f"{name}_{index}", where)
+                 for name in ("mean", "swing_c", "swing_s", "carrier_c", "carrier_s")}
+        in_phase = value["swing_c"] - value["mean"] * value["carrier_c"]
+        quadrature = value["swing_s"] - value["mean"] * value["carrier_s"]
+        amplitude = 2.0 / (end_s - start_s) * math.hypot(in_phase, quadrature)
+        gains.append(amplitude / source_amplitude(power_dbm))
+    return gains
+
+
 def characterise(folder, header, netlist, vdd):
     deck = preamble("WURX model operating point", header, netlist) + ACTIVE + """
 vsrca srca 0 dc 0 ac 1
@@ -88,7 +147,12 @@ print swing_gain
     where = os.path.join(folder, "operating_point.log")
     bias_v = spice.figure(log, "bias_v", where)
     current_ua = spice.figure(log, "current_ua", where)
-    swing_gain = spice.figure(log, "swing_gain", where)
+    small_gain = spice.figure(log, "swing_gain", where)
+
+    deck, windows = swing_deck(header, netlist)
+    path = write(folder, "swing.spice", deck)
+    log = spice.run(path, folder, "swing.log")
+    gains = swing_gains(log, windows, os.path.join(folder, "swing.log"))
 
     deck = f"""WURX model detector curves
 .include "{header}"
@@ -119,7 +183,7 @@ wrdata load.txt load_a
     gate_v, output_v = spice.read_table(os.path.join(folder, "curve.txt"), ["v-sweep", "output_v"])
     load_v, load_a = spice.read_table(os.path.join(folder, "load.txt"), ["v-sweep", "load_a"])
     current_a = [interpolate(load_v, load_a, v) for v in output_v]
-    return bias_v, current_ua, swing_gain, gate_v, output_v, current_a
+    return bias_v, current_ua, small_gain, gains, gate_v, output_v, current_a
 
 
 # A bench's own deck behind the corner's models and cells, its includes made absolute
@@ -171,6 +235,18 @@ def compared_dbm(path=os.path.join(ROOT, "benches", "detector_diff.spice")):
     return spice.number(values[0], f"pbranch in {path}")
 
 
+# The detector_diff bench's option line and largest step, which the swing runs take too, so that
+# the model's swing and the transistor run come from one solver
+def solver(path=os.path.join(ROOT, "benches", "detector_diff.spice")):
+    with open(path) as stream:
+        text = stream.read()
+    options = re.findall(r"(?mi)^\.option[ \t].*$", text)
+    trans = re.findall(r"(?mi)^tran[ \t]+\S+[ \t]+\S+[ \t]+\S+[ \t]+(\S+)[ \t]*$", text)
+    if len(options) != 1 or len(trans) != 1:
+        raise ModelError(f"{path} does not hold one .option line and one tran with a largest step")
+    return options[0].strip(), trans[0]
+
+
 # TRANSISTOR RUN
 # The detector_diff bench's own deck: one branch power on A from 0.1 us, B silent. vd is
 # averaged over two late windows, and the run counts only when they agree.
@@ -197,11 +273,12 @@ def main():
     temp_c = spice.number(setting("SIGNOFF_TEMP"), "SIGNOFF_TEMP")
     vdd = spice.number(setting("SIGNOFF_VDD"), "SIGNOFF_VDD")
 
-    bias_v, current_ua, swing_gain, gate_v, output_v, current_a = characterise(folder, header, netlist, vdd)
+    bias_v, current_ua, small_gain, gains, gate_v, output_v, current_a = characterise(
+        folder, header, netlist, vdd)
     slope_n = 1.0 / (spice.log_slope(gate_v, current_a, bias_v, SLOPE_HALF_STEP)
                      * thermal_voltage(temp_c))
     trips = trip(folder, header, netlist)
-    detector = Detector(gate_v, output_v, current_a, bias_v, swing_gain)
+    detector = Detector(gate_v, output_v, current_a, bias_v, SWING_DBM, gains)
     decision = Decision(trips["fall"], trips["hyst"])
     branch_dbm = compared_dbm()
     model_v = detector.difference(branch_dbm)
@@ -209,7 +286,8 @@ def main():
 
     with open(os.path.join(folder, "model.json"), "w") as stream:
         json.dump({"corner": os.environ.get("SIGNOFF_CORNER", ""), "temp_c": temp_c,
-                   "bias_v": bias_v, "slope_n": slope_n, "swing_gain": swing_gain,
+                   "bias_v": bias_v, "slope_n": slope_n, "small_signal_gain": small_gain,
+                   "swing_dbm": list(SWING_DBM), "swing_gain": gains,
                    "gate_v": gate_v, "output_v": output_v, "current_a": current_a, "current_ua": current_ua,
                    "fall_v": decision.fall_v, "hysteresis_v": decision.hysteresis_v,
                    "offset_v": trips["offset"]}, stream)
@@ -217,7 +295,9 @@ def main():
     transistor_v = transistors(folder, header, netlist)
     print(f"bias_v = {bias_v:.5f}")
     print(f"slope_n = {slope_n:.4f}")
-    print(f"swing_gain = {swing_gain:.4f}")
+    print(f"small_signal_gain = {small_gain:.4f}")
+    for power_dbm, gain in zip(SWING_DBM, gains):
+        print(f"swing_gain_m{-power_dbm}dbm = {gain:.4f}")  # m for minus
     print(f"gate_swing_mv = {detector.gate_swing(branch_dbm) * 1e3:.3f}")
     print(f"offset_mv = {trips['offset'] * 1e3:.4f}")
     print(f"hyst_mv = {decision.hysteresis_v * 1e3:.4f}")

@@ -21,7 +21,7 @@ def load(path):
         raise ModelError(f"can't read the model {path}: {error}") from None
     try:
         detector = Detector(data["gate_v"], data["output_v"], data["current_a"], data["bias_v"],
-                            data["swing_gain"])
+                            data["swing_dbm"], data["swing_gain"])
         decision = Decision(data["fall_v"], data["hysteresis_v"])
         return data["corner"], detector, decision
     except KeyError as error:

@@ -56,6 +56,13 @@ def interpolate(xs, ys, x):
 # taken over the measured static curve instead of over a pure exponential. Below the curve the
 # current is carried on as an exponential with the slope of its first 10 mV, because sweeps of the
 # gate below 0 V lost convergence at slow.
+#
+# The gate swing a is the gain from the source's open-circuit amplitude to the gate's fundamental,
+# times that amplitude. The gate capacitance grows over the cycle as the crest nears moderate
+# inversion, and it retunes the branch match, so the gain moves with power, by a different amount
+# at each corner. The gain is therefore a table against power, read linearly in dBm. Below the
+# table's lowest power the gain holds at its value there, since it moves by under 1% from there
+# down to -60 dBm; a power above the table is an error.
 CYCLE_POINTS = 64
 TAIL_V = 0.01
 
@@ -65,8 +72,12 @@ def subthreshold_step(swing_v, slope_n, vt):
 
 
 class Detector:
-    def __init__(self, gate_v, output_v, current_a, bias_v, swing_gain):
-        if swing_gain <= 0:
+    def __init__(self, gate_v, output_v, current_a, bias_v, swing_dbm, swing_gain):
+        if len(swing_dbm) != len(swing_gain) or len(swing_dbm) < 2:
+            raise ModelError("the swing gain needs two or more powers, each with its gain")
+        if any(later <= earlier for earlier, later in zip(swing_dbm, swing_dbm[1:])):
+            raise ModelError("the swing gain's powers do not rise")
+        if any(gain <= 0 for gain in swing_gain):
             raise ModelError("the swing gain must be positive")
         if current_a[0] <= 0 or any(later <= earlier
                                     for earlier, later in zip(current_a, current_a[1:])):
@@ -75,10 +86,16 @@ class Detector:
         self.output_v = list(output_v)
         self.current_a = list(current_a)
         self.bias_v = bias_v
-        self.swing_gain = swing_gain
+        self.swing_dbm = list(swing_dbm)
+        self.swing_gain = list(swing_gain)
+
+    def gain(self, power_dbm):
+        if power_dbm < self.swing_dbm[0]:
+            return self.swing_gain[0]
+        return interpolate(self.swing_dbm, self.swing_gain, power_dbm)
 
     def gate_swing(self, power_dbm):
-        return self.swing_gain * source_amplitude(power_dbm)
+        return self.gain(power_dbm) * source_amplitude(power_dbm)
 
     def current(self, gate_v):
         start = self.gate_v[0]
@@ -128,7 +145,8 @@ class Decision:
 
 
 def solve_power(function, target, low_dbm=-60.0, high_dbm=-20.0, steps=50):
-    """Branch power at which a rising function of power reaches target, by bisection."""
+    """Branch power at which a rising function of power reaches target, by bisection. The model's
+    searches end at the top of the detector's swing table."""
     if function(low_dbm) >= target:
         return low_dbm
     if function(high_dbm) < target:
@@ -144,7 +162,8 @@ def solve_power(function, target, low_dbm=-60.0, high_dbm=-20.0, steps=50):
 
 def wake_threshold(detector, decision):
     """One branch: the power on A at which WAKE sets."""
-    return solve_power(lambda power: detector.difference(power), decision.rise_v)
+    return solve_power(lambda power: detector.difference(power), decision.rise_v,
+                       high_dbm=detector.swing_dbm[-1])
 
 
 def sensitivity(detector, decision, imbalance_db):
@@ -152,7 +171,7 @@ def sensitivity(detector, decision, imbalance_db):
     if imbalance_db <= 0:
         raise ModelError("with no imbalance no power decides")
     return solve_power(lambda power: detector.difference(power, power - imbalance_db),
-                       decision.rise_v)
+                       decision.rise_v, high_dbm=detector.swing_dbm[-1])
 
 
 # THRESHOLD ERROR
@@ -161,7 +180,8 @@ def sensitivity(detector, decision, imbalance_db):
 # the centre of the two trips up to the rising trip.
 def threshold_split(detector, decision, sigmas_v):
     def threshold(trip_v):
-        return solve_power(lambda power: detector.difference(power), trip_v)
+        return solve_power(lambda power: detector.difference(power), trip_v,
+                           high_dbm=detector.swing_dbm[-1])
 
     nominal = threshold(decision.rise_v)
     split = {"hysteresis": nominal - threshold(decision.rise_v - decision.hysteresis_v / 2)}

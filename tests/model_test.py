@@ -15,13 +15,13 @@ from wurx import (Decision, Detector, ModelError, agreement_pct, bessel_i0, inte
                   thermal_voltage, threshold_split, wake_threshold)
 
 
-def exponential_detector(slope_n=1.5, temp_c=27.0, swing_gain=3.0):
+def exponential_detector(slope_n=1.5, temp_c=27.0, swing_gain=3.0, top_dbm=-20.0):
     """A detector that is exactly subthreshold, with a unity-gain static curve."""
     vt = thermal_voltage(temp_c)
     gate = [-0.3 + 0.0005 * k for k in range(1601)]
     current = [1e-7 * math.exp(v / (slope_n * vt)) for v in gate]
     output = [0.9 - v for v in gate]
-    return Detector(gate, output, current, 0.0, swing_gain), vt
+    return Detector(gate, output, current, 0.0, [-60.0, top_dbm], [swing_gain, swing_gain]), vt
 
 
 class Equations(unittest.TestCase):
@@ -50,7 +50,7 @@ class DetectorLaw(unittest.TestCase):
         detector, vt = exponential_detector()
         start = detector.gate_v.index(min(detector.gate_v, key=lambda v: abs(v - 0.0)))
         cut = Detector(detector.gate_v[start:], detector.output_v[start:],
-                       detector.current_a[start:], 0.05, 3.0)
+                       detector.current_a[start:], 0.05, [-60.0, 0.0], [3.0, 3.0])
         swing = 0.08
         expected = subthreshold_step(swing, 1.5, vt)
         power = 10 * math.log10((swing / 3.0 / 2) ** 2 / 100 / 1e-3)
@@ -70,13 +70,32 @@ class DetectorLaw(unittest.TestCase):
         self.assertLess(detector.difference(-33.0, -30.0), 0.0)
 
     def test_swing_off_the_curve_fails(self):
-        detector, _ = exponential_detector()
+        detector, _ = exponential_detector(top_dbm=0.0)
         with self.assertRaises(ModelError):
             detector.output_drop(0.0)
 
+    def test_gain_table_against_power(self):
+        gate = [0.0, 0.1, 0.2]
+        current = [1e-7, 2e-7, 4e-7]
+        detector = Detector(gate, [1.0, 0.9, 0.8], current, 0.1, [-60.0, -30.0, -20.0],
+                            [3.0, 4.0, 2.0])
+        self.assertAlmostEqual(detector.gain(-45.0), 3.5, places=12)
+        self.assertAlmostEqual(detector.gain(-25.0), 3.0, places=12)
+        self.assertAlmostEqual(detector.gain(-70.0), 3.0, places=12)
+        self.assertAlmostEqual(detector.gate_swing(-30.0), 0.08, places=12)
+        with self.assertRaises(ModelError):
+            detector.gain(-19.0)
+
+    def test_bad_gain_table_fails(self):
+        curve = ([0.0, 0.1, 0.2], [1.0, 0.9, 0.8], [1e-7, 2e-7, 4e-7], 0.1)
+        for powers, gains in (([-60.0], [3.0]), ([-60.0, -30.0], [3.0]),
+                              ([-30.0, -60.0], [3.0, 3.0]), ([-60.0, -30.0], [3.0, 0.0])):
+            with self.subTest(powers=powers, gains=gains), self.assertRaises(ModelError):
+                Detector(*curve, powers, gains)
+
     def test_falling_current_fails(self):
         with self.assertRaises(ModelError):
-            Detector([0.0, 0.1, 0.2], [1.0, 0.9, 0.8], [3e-7, 2e-7, 1e-7], 0.1, 3.0)
+            Detector([0.0, 0.1, 0.2], [1.0, 0.9, 0.8], [3e-7, 2e-7, 1e-7], 0.1, [-60.0, 0.0], [3.0, 3.0])
 
 
 class Decisions(unittest.TestCase):
@@ -108,6 +127,11 @@ class Decisions(unittest.TestCase):
         self.assertGreater(ten_db, threshold)
         with self.assertRaises(ModelError):
             sensitivity(detector, decision, 0.0)
+
+    def test_search_ends_at_the_table_top(self):
+        detector, _ = exponential_detector(top_dbm=-36.0)
+        with self.assertRaises(ModelError):
+            wake_threshold(detector, Decision(0.005, 0.0064))
 
     def test_threshold_split(self):
         detector, _ = exponential_detector()
@@ -144,6 +168,12 @@ class Configuration(unittest.TestCase):
     def test_known_answers(self):
         self.assertEqual(bench.trip_zero_s(), 19e-6)
         self.assertEqual(bench.compared_dbm(), -30.0)
+        self.assertEqual(bench.solver(), (".option chgtol=1e-12 trtol=15 method=trap", "10p"))
+
+    def test_solver_missing_or_doubled_fails(self):
+        for name in ("model_solver_two_options.spice", "model_solver_no_step.spice"):
+            with self.subTest(name=name), self.assertRaises(ModelError):
+                bench.solver(os.path.join(CASES, name))
 
     def test_missing_or_garbled_fails(self):
         for name in ("model_trip_post_garbled.toml", "model_trip_post_missing.toml"):
@@ -152,6 +182,40 @@ class Configuration(unittest.TestCase):
         for name in ("model_pbranch_twice.spice", "model_pbranch_garbled.spice"):
             with self.assertRaises(ModelError):
                 bench.compared_dbm(os.path.join(CASES, name))
+
+
+class Swing(unittest.TestCase):
+    def log(self, amplitude_v, mean_v, carrier_c, carrier_s):
+        """Meas lines for each window of a gate at mean_v plus a cosine of amplitude_v, with the
+        carrier's own integrals as the quadrature left them."""
+        lines = []
+        for index, (start_s, end_s) in enumerate(bench.staircase()[1]):
+            span_s = end_s - start_s
+            lines += [f"mean_{index} = {mean_v:.9e} from= {start_s:.6e} to= {end_s:.6e}",
+                      f"swing_c_{index} = {mean_v * carrier_c + amplitude_v * span_s / 2:.9e}",
+                      f"swing_s_{index} = {mean_v * carrier_s:.9e}",
+                      f"carrier_c_{index} = {carrier_c:.9e}",
+                      f"carrier_s_{index} = {carrier_s:.9e}"]
+        return "\n".join(lines)
+
+    def test_fundamental_without_the_bias(self):
+        windows = bench.staircase()[1]
+        self.assertEqual(len(windows), len(bench.SWING_DBM))
+        gains = bench.swing_gains(self.log(0.01, 0.15, 2e-12, -1e-12), windows, "case")
+        for power, gain in zip(bench.SWING_DBM, gains):
+            self.assertAlmostEqual(gain * source_amplitude(power), 0.01, places=9)
+
+    def test_missing_window_fails(self):
+        text = self.log(0.01, 0.15, 0.0, 0.0).replace("carrier_s_3", "carrier_x_3")
+        with self.assertRaises(ModelError):
+            bench.swing_gains(text, bench.staircase()[1], "case")
+
+    def test_staircase_rises_in_time(self):
+        envelope, windows, stop_s = bench.staircase()
+        times = [float(point) for point in envelope.split()[0::2]]
+        self.assertTrue(all(later > earlier for earlier, later in zip(times, times[1:])))
+        self.assertAlmostEqual(stop_s, len(bench.SWING_DBM) * bench.SWING_STEP_S, places=15)
+        self.assertTrue(all(end_s > start_s for start_s, end_s in windows))
 
 
 class Study(unittest.TestCase):
