@@ -35,10 +35,11 @@ rreturn OUT VSS 10k $ DC path for the match and RFB
 .ends bank_b
 
 * BRANCH L-MATCH
-* Shunt C and series L into the detector input of the extracted core. A small-signal run on the
-* merged extraction gives 2.9, 3.2 and 3.7 times the source's open-circuit voltage at the
-* detector gates at slow, typical and fast. At -30 dBm the swing at typical is 3.5 times, because
-* the gate capacitance grows over the cycle, so a tune for the small-signal peak loses swing.
+* Shunt C and series L into the detector input of the extracted core, behind the macro's 20 fF of
+* wire on RFA or RFB. The model bench (run R33) gives 3.8, 3.9 and 3.8 times the source's
+* open-circuit voltage at the detector gates in a small-signal run at slow, typical and fast,
+* 4.0, 4.0 and 3.7 times at -30 dBm, and 3.7, 3.6 and 3.3 times at -20 dBm, because the gate
+* capacitance grows over the cycle and retunes the match.
 .subckt match_branch IN OUT VSS
 cpar IN VSS 0.065p
 lser IN n1 21n

@@ -234,3 +234,8 @@ Found after landing
      - serious
      - A clamp on e, its limit following the bias line.
      - ``storage_hold``'s three rows, every corner.
+   * - L2
+     - The model and its compared run lacked the 20 fF RF pin wiring; with it, Gear at 20 ps damped the fast match.
+     - moderate
+     - Both take the wiring, trapezoidal at 10 ps, swing from a power staircase.
+     - ``model_agreement``, every corner.

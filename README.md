@@ -77,16 +77,16 @@ Rows 1 and 2 and every other bench that holds the detector pair or the subtracto
 | lowest storage voltage after a 10 ms hold at 1.32 V is released onto 100 nF | 1.08 V or more (project row) | 1.188 V | 1.219 V | 1.167 V | extracted core | R29 |
 | the same, lowest of 20 samples | 1.08 V or more (no row) | 1.134 V | | 1.142 V | extracted core | R29 |
 | storage voltage 25 to 30 ms after that release | 1.08 to 1.32 V (project row) | 1.244 V | 1.237 V | 1.239 V | extracted core | R29 |
-| detector output difference, -30 dBm on A | printed | 23.9 mV | 23.5 mV | 21.6 mV | extracted core | R10 |
-| the same from the model | printed | 21.2 mV | 20.1 mV | 22.4 mV | model | R10 |
-| 7. model against transistors | 20% or less | 11.7% | 14.6% | 3.9% | model | R10 |
-| wake threshold, one branch | printed | -33.1 dBm | -33.4 dBm | -32.8 dBm | model | R10 |
+| detector output difference, -30 dBm on A | printed | 29.0 mV | 31.8 mV | 21.7 mV | extracted core | R33 |
+| the same from the model | printed | 30.1 mV | 33.1 mV | 22.4 mV | model | R33 |
+| 7. model against transistors | 20% or less | 3.8% | 4.3% | 3.5% | model | R33 |
+| wake threshold, one branch | printed | -35.0 dBm | -35.9 dBm | -32.9 dBm | model | R33 |
 | antenna bench, WAKE set (identifier at -12 dBm) | 4 us or less (project row) | 2.17 us | | | extracted core | R25 |
 | antenna bench, WAKE clear (mirror image, after the identifier) | 4 us or less (project row) | 2.60 us | | | extracted core | R25 |
 | antenna bench, clear from the clear run's start with no lead-in | 3.5 us or less (project row) | 2.56 us | | | extracted core | R25 |
 | stretch: wake at -35 dBm | 4 us or less | WAKE never rises | same | same | extracted core | R9 |
 | stretch: rectifier efficiency at -10 dBm | 20% or more | 19.0% | 15.9% | 23.2% | schematic | R9 |
-| input-referred noise (an estimate from .noise) | binds nothing | -54.2 dBm | | | extracted core | R7, R11 |
+| input-referred noise (an estimate from .noise) | binds nothing | -54.2 dBm | | | extracted core | R7, R11, R34 |
 
 The hysteresis and falling-trip figures are read on the trip bench's ramps, the first of 12 ms. The comparator regenerates slowly near its trips, so the ramp reads above the static trips, most at slow.
 
@@ -98,14 +98,18 @@ The hysteresis and falling-trip figures are read on the trip bench's ramps, the 
 - R7: `make noise` on the sources of commit 2864b24. The detector output difference was 2.95 mV at -40 dBm on one branch, and the output noise from 10 Hz to 100 MHz 112 uV rms. The estimate is the branch power whose square-law output equals that noise.
 - R8: `make harvest-0dbm` on the sources of commit 2864b24. The bulk voltages bind nothing, because a junction to the VSS bulk is not what the 1.5 V rating covers.
 - R9: `bash .ci/run` in a clean clone of commit dd92835 with an empty HOME and ../shared beside it, 2026-12-23. It ended SIGNOFF OPEN with exit 0, with every failing item on the pending list, and both drawn cells ended SIGNOFF PASS.
-- R10: `make sensitivity` on commit e27eaac, the model bench at every corner and the sweep against branch imbalance, which the datasheet gives.
-- R11: `make threshold-split` on commit e27eaac, 50 samples of the detector offset and trip benches, the model and the noise bench at typical, and the split of the wake threshold's error, which the datasheet gives. The noise figures equal R7's.
-- R12: the steps of `make plots` on commit e27eaac, the runs behind doc/plots/. Its storage step exits non-zero on the open storage rows, so the detector, rectifier and plot steps were run after it with the target's own commands, and the target now goes on past that step. The transistors give 0.93, 2.96, 8.76, 23.9 and 57.3 mV of detector output difference at -45, -40, -35, -30 and -25 dBm on one branch, so their one-branch threshold lies near -33.7 dBm, against the model's -33.1 dBm.
+- R10: `make sensitivity` on commit e27eaac, the model bench at every corner and the sweep against branch imbalance, on decks without the RF pin wiring. R33 replaces its figures.
+- R11: `make threshold-split` on commit e27eaac, 50 samples of the detector offset and trip benches, the model and the noise bench at typical, and the split of the wake threshold's error. The noise figures equal R7's. R34 replaces its split.
+- R12: the steps of `make plots` on commit e27eaac, the runs behind doc/plots/. Its storage step exits non-zero on the open storage rows, so the detector, rectifier and plot steps were run after it with the target's own commands, and the target now goes on past that step. Its detector and sensitivity curves, made on a detector deck without the RF pin wiring, are replaced by R35's.
 - R15: `bash .ci/run` in a clean clone of commit 94e0891 with an empty HOME and ../shared beside it, 2026-12-23, while the plots and absolute maximum runs loaded the same machine. Every row met R9's, R10's and R14's figures (model agreement 11.7, 14.6 and 3.9%, antenna set and clear 2.17 and 2.61 us), and both drawn cells ended SIGNOFF PASS. It ended SIGNOFF FAIL, because the startup_open patch still named the label that the wired iref schematic had replaced, so the fault could not be applied. The patch now cuts MS1's drain wire short instead.
 - R16: `signoff run signoff/wurx.toml --only faults` in the work tree after that fix (the faults group alone). startup_open and latch_sizes_swapped made their rows fail (154 us at slow, and 0.02 to 0.11 mV), and rect_cut_short stayed the listed miss. Its clean baseline runs (the wake bench among them) had not finished when the session ended, so R16 has no verdict, and no whole clean-clone run followed the fix within the session.
 - R17: a study of the RF solver on the circuits of commit 796815a, 2026-12-23, three to eight runs at a time on eight cores, with edited copies of the decks that are not committed: the typical wake bench with Gear at largest steps of 20, 30 and 40 ps, 1.6 us slices of it at 20 and 17 ps (a third at 14 ps was stopped unfinished) and at 20 ps with the shunt's HBTs merged into one instance a side, and the typical detector_diff bench with Gear at 5, 10, 20 and 40 ps, the trapezoidal rule at 10, 20, 30 and 40 ps, and reltol 1e-3 and 3e-4. The design failures give its figures.
 - R18: `bash .ci/run` under `taskset -c 0,1` (two cores, which signoff then also uses) in a clean clone of commit 3dc2dcb with an empty HOME and ../shared beside it, 2026-12-23, with light runs of R17 beside it on the other cores. It ended SIGNOFF OPEN with exit 0, with every failing item on the pending list, both drawn cells ended SIGNOFF PASS, and every row's figure in its report equalled the table above (among them model agreement 11.7, 14.6 and 3.9%, and antenna set and clear 2.17 and 2.61 us). startup_open and latch_sizes_swapped were caught, and rect_cut_short stayed the listed miss.
 - R19: `bash .ci/run` in a clean clone of commit a551ede with an empty HOME and ../shared beside it, on eight cores with nothing else running, 2026-12-23. It ended SIGNOFF OPEN with exit 0, with every failing item on the pending list, both drawn cells ended SIGNOFF PASS, every row's figure in its report equalled R18's, the stretch rows at -35 dBm were not measured as before, startup_open and latch_sizes_swapped were caught, and rect_cut_short stayed the listed miss.
+- R32: the model bench (`signoff sim signoff/wurx.toml model --corner typ,slow,fast`) on commit aa2b1a8, the first with the RF pin wiring in the model and its transistor run, 2026-12-25, and solver probes on copies of its decks that are not committed: the gate-swing staircase under Gear at 20 and 5 ps and the trapezoidal rule at 10 ps at every corner, and the detector_diff deck under Gear at 5 ps at typ and fast. The design failures give its figures.
+- R33: the two steps of `make sensitivity` on commit ae9bae2, 2026-12-25: the model bench at every corner and the sweep against branch imbalance, which the datasheet gives. The model bench took 16.9 CPU minutes for the three corners.
+- R34: the steps of `make threshold-split`, one at a time, 2026-12-25: 50 samples of the detector offset and trip benches and the noise bench at typ on decks that commit ae9bae2 keeps unchanged from 30e8d1f, and the split on R33's typical model, which the datasheet gives. The noise figures equal R7's.
+- R35: the detector step of `make plots` on commit 66d2abb, whose detector_diff deck ae9bae2 keeps, and the plot script's detector and sensitivity curves on R33's models, 2026-12-25. The transistors give 1.25, 3.85, 11.37, 29.0 and 60.7 mV of detector output difference at -45, -40, -35, -30 and -25 dBm on one branch; the model is within 0.5% of them up to -35 dBm and 9.5% above at -25 dBm, and the transistors' one-branch threshold lies near -35.0 dBm, with the model's.
 - R13: `make absmax` on the circuits of commit 5999c49 with the stress benches as committed, whose fast branch run at -5 dBm was first run on its own. The datasheet gives the ratings.
 - R14: `signoff sim signoff/wurx.toml antenna --corner typ` and the antenna_banks bench at every corner, on the circuits of commit 5999c49 with the antenna bench as committed in 94e0891.
 - R20: the wake_slice bench (`make slice`) at typical, run side by side on the circuits of commit 21c5d04 (the landed shunt, 40 HBT instances) and of commit 7d8be2d (the new shunt, whose netlist differs from the final one only in one resistor's length), 2026-12-24, with other runs loading the machine: 89.4 and 79.0 CPU seconds for the whole signoff call. In an earlier side-by-side set under a heavier load, the slice took 103.1 s with the landed shunt, 86.5 s with the new reference still on the landed output stage, and 52.4 s with the shunt taken out of the macro, so the shunt's cost follows its device count (78, then 56 and 59 devices).
@@ -212,7 +216,7 @@ Six attempts are recorded: the five of the landed macro (shorter rect and harves
 ## Where the design stands
 
 - Every block is transistors of the kit. envdet_pair and subtractor are drawn in Magic as common-centroid arrays with dummies, pass DRC and LVS in their own configurations, and the whole-macro benches take their extraction.
-- The behavioural model in model/ takes the detector's static curve, its gate swing from a small-signal run, the trips from the trip bench and the current from the operating point at each corner, and meets row 7 at every corner. It puts the one-branch wake threshold at -32.8 to -33.4 dBm. doc/datasheet.md holds the datasheet.
+- The behavioural model in model/ takes the detector's static curve, its gate swing from a staircase of branch powers on the macro's input with its pin wiring, the trips from the trip bench and the current from the operating point at each corner, and meets row 7 at every corner, within 4.3%. It puts the one-branch wake threshold at -32.9 to -35.9 dBm. doc/datasheet.md holds the datasheet.
 - WAKE meets row 1 at every corner on the extracted core, with at least 1.1 us in hand at slow. A branch match tuned to the small-signal peak of the extracted core's input (24 nH) lost output difference at fast, because the gate capacitance grows over a large swing, so the match stays at 21 nH.
 - The replica now runs at the detectors' drain voltage, so the detectors carry the 150 nA that their ratio sets. The comparator's ratio is 19/17, which centres the hysteresis at 6.4 mV, and every one of 300 samples lies inside 4.4 to 8.7 mV.
 - The shunt regulator vlimit holds the storage node through every change of harvested power that the storage bench makes, at every corner and over 50 samples at typical and slow, and in 49 of 50 samples at fast. A charge onto 1 uF and the release of a node held at 1.32 V settle inside the range at every corner (storage_hold), because the wind-up clamp bounds the integrator. Its reference uses four HBT instances in place of 40. Its own rest current still rises with VSTORE below the trip, and the shunt_loop bench cannot yet find the integrating loop's operating point at every corner, so those rows stay open.

@@ -85,45 +85,47 @@ Each figure names its corner, its source and its run. The corners are tt, 1.20 V
 | storage voltage after a charge from 0 V | -10 dBm, 1 uF, last 5 ms | 1.245 V | 1.237 V | 1.239 V | 1.08 to 1.32 V | extracted | R29 |
 | lowest storage voltage after a release from 1.32 V | held 10 ms, then 100 nF at -10 dBm | 1.188 V | 1.219 V | 1.167 V | 1.08 V or more | extracted | R29 |
 | the same, lowest of 20 samples | | 1.134 V | | 1.142 V | 1.08 V or more | extracted | R29 |
-| detector output difference | -30 dBm on A, B silent | 23.9 mV | 23.5 mV | 21.6 mV | | extracted | R10 |
-| the same, from the model | | 21.2 mV | 20.1 mV | 22.4 mV | | model | R10 |
-| model against transistors | | 11.7% | 14.6% | 3.9% | 20% or less | model | R10 |
-| wake threshold, one branch | | -33.1 dBm | -33.4 dBm | -32.8 dBm | | model | R10 |
+| detector output difference | -30 dBm on A, B silent | 29.0 mV | 31.8 mV | 21.7 mV | | extracted | R33 |
+| the same, from the model | | 30.1 mV | 33.1 mV | 22.4 mV | | model | R33 |
+| model against transistors | | 3.8% | 4.3% | 3.5% | 20% or less | model | R33 |
+| wake threshold, one branch | | -35.0 dBm | -35.9 dBm | -32.9 dBm | | model | R33 |
 | wake at -35 dBm | | no wake | no wake | no wake | 4 us or less (stretch, unmet) | extracted | R9 |
-| input-referred noise, an estimate from .noise | | -54.2 dBm | | | | extracted | R11 |
+| input-referred noise, an estimate from .noise | | -54.2 dBm | | | | extracted | R11, R34 |
 
 The hysteresis and falling-trip figures are read on the trip bench's ramps, the first of 12 ms. The comparator regenerates slowly near its trips, so the ramp reads above the static trips, most at slow.
 
-The model reads 12 to 15% low at typ and slow, so the transistors' threshold lies about 0.5 dB below the model's there. At typ the transistors give 8.76 mV at -35 dBm and 23.9 mV at -30 dBm (R12), which puts their one-branch threshold near -33.7 dBm.
+The model reads 3.5 to 4.3% above the transistors at -30 dBm (R33). At typ it stays within 0.5% of them from -45 to -35 dBm and reads 9.5% above them at -25 dBm. The transistors give 11.37 mV at -35 dBm and 29.0 mV at -30 dBm (R35), which puts their one-branch threshold near -35.0 dBm, with the model's. The threshold is the static rising trip and has no time limit, and at -35 dBm the wake benches gave no wake within their window at any corner (R9).
 
-The transistor figures come from Gear at a largest step of 20 ps, as every RF bench runs. At typ the same run gave 22.29 mV at 5 ps and 22.74 mV with the trapezoidal rule at 10 ps (R17), so these figures stand about 6% above a converged step, and against that step the model reads 5 to 7% low at typ in place of 11.7%. The solver was kept, so that every RF figure here comes from the runs as recorded.
+The detector figures come from the trapezoidal rule at a largest step of 10 ps, as the antenna benches run, and agree with Gear at 5 ps within 0.8% at typ and fast (R32). Gear at 20 ps, which the wake benches use, damps the branch match that the macro's pin wiring brings near the carrier at fast: it read the fast gate swing 12% low and the output difference 14% low (18.56 against 21.62 mV, R32). The model's gate swing comes from a staircase of branch powers on the detector bench's own solver: 4.0, 4.0 and 3.7 times the source's open-circuit voltage at -30 dBm at typ, slow and fast, and 9 to 12% less at -20 dBm, where the small-signal run gives 3.9, 3.8 and 3.8 times (R33).
 
 ### Sensitivity against branch imbalance
 
-The stronger branch's power at which WAKE sets, when the weaker branch carries the same identifier a given number of dB lower (model, R10). The weaker branch's output subtracts from the stronger one's, so a small imbalance asks for much more power.
+The stronger branch's power at which WAKE sets, when the weaker branch carries the same identifier a given number of dB lower (model, R33). The weaker branch's output subtracts from the stronger one's, so a small imbalance asks for much more power.
 
 | imbalance (dB) | typ | slow | fast |
 |---|---|---|---|
-| 1 | -21.5 dBm | -21.8 dBm | -21.3 dBm |
-| 2 | -26.7 dBm | -27.0 dBm | -26.4 dBm |
-| 3 | -28.9 dBm | -29.2 dBm | -28.6 dBm |
-| 4 | -30.1 dBm | -30.4 dBm | -29.8 dBm |
-| 6 | -31.5 dBm | -31.7 dBm | -31.2 dBm |
-| 8 | -32.1 dBm | -32.4 dBm | -31.8 dBm |
-| 10 | -32.5 dBm | -32.8 dBm | -32.2 dBm |
-| one branch only | -33.1 dBm | -33.4 dBm | -32.8 dBm |
+| 1 | -21.1 dBm | -22.7 dBm | -17.5 dBm |
+| 2 | -28.4 dBm | -30.0 dBm | -25.8 dBm |
+| 3 | -30.8 dBm | -32.1 dBm | -28.3 dBm |
+| 4 | -32.1 dBm | -33.2 dBm | -29.7 dBm |
+| 6 | -33.4 dBm | -34.4 dBm | -31.1 dBm |
+| 8 | -34.0 dBm | -35.0 dBm | -31.8 dBm |
+| 10 | -34.4 dBm | -35.3 dBm | -32.2 dBm |
+| one branch only | -35.0 dBm | -35.9 dBm | -32.9 dBm |
+
+The model is read up to -15 dBm, the top of its gate-swing staircase. It reads 9.5% high at -25 dBm at typ (R35), so the rows at 1 and 2 dB are the least sure. Branch power above -30 dBm is not rated (Operating conditions).
 
 ### Wake-threshold error
 
-The split of the one-branch wake threshold at typ, -33.1 dBm, among its sources (model, with the sigmas from 50 samples of the detector offset and trip benches and the output noise of the noise bench, R11). Each random source moves the rising trip by its own sigma, and hysteresis by half its width, from the centre of the two trips.
+The split of the one-branch wake threshold at typ, -35.0 dBm, among its sources (model, with the sigmas from 50 samples of the detector offset and trip benches and the output noise of the noise bench, R34). Each random source moves the rising trip by its own sigma, and hysteresis by half its width, from the centre of the two trips.
 
 | source | at the detector outputs | threshold shift |
 |---|---|---|
-| hysteresis, half of 6.41 mV | 3.20 mV | 1.57 dB |
+| hysteresis, half of 6.41 mV | 3.20 mV | 1.56 dB |
 | detector mismatch, one sigma | 0.93 mV | 0.38 dB |
-| subtractor and comparator offset, one sigma | 0.99 mV | 0.41 dB |
+| subtractor and comparator offset, one sigma | 0.99 mV | 0.40 dB |
 | noise, one sigma (an estimate from .noise) | 0.11 mV | 0.05 dB |
-| the random sources together, one sigma | 1.37 mV | 0.55 dB |
+| the random sources together, one sigma | 1.37 mV | 0.54 dB |
 
 The trip bench refers its trips to the output difference with no test current, so its offset (1.36 mV) holds the detector pair's own offset. The decision part is that offset less the detector's 0.93 mV in quadrature. Gain mismatch between the detectors is not in the split.
 
@@ -142,11 +144,11 @@ The antenna bench feeds one 50 ohm source through the divider into two banks cen
 | bank loss between 50 ohm ports at its carriers | 9.5 dB (A), 10.1 dB (B) | schematic | R14 |
 | branch power of equal gate swing, identifier on | -25.9 dBm (A), -29.7 dBm (B) | extracted | R14 |
 
-At 4.05 dB of imbalance the model sets WAKE with the stronger branch at -30.1 dBm (typ, R10), so the antenna bench runs about 4 dB above the model's sensitivity. The small-signal imbalance at slow is 3.63 and 2.87 dB, and at fast 4.11 and 1.44 dB (R14), but the antenna transient was run at typ alone, as its rows ask.
+At 4.05 dB of imbalance the model sets WAKE with the stronger branch at -32.1 dBm (typ, R33), so the antenna bench runs about 6 dB above the model's sensitivity. The small-signal imbalance at slow is 3.63 and 2.87 dB, and at fast 4.11 and 1.44 dB (R14), but the antenna transient was run at typ alone, as its rows ask.
 
 ## Typical curves
 
-All at typ, from `make plots` (R12), except where a curve names its corners.
+All at typ, from `make plots` (R12, and R35 for the detector and sensitivity curves), except where a curve names its corners.
 
 ![WAKE and the detector outputs through the wake bench](plots/wake.png)
 
@@ -176,7 +178,7 @@ The detector pair, the PMOS loads and the replica form one array, and the subtra
 ## Integration notes
 
 - WAKE is a CMOS output in the VSTORE domain, rated for one sg13g2_buf_1 input and 50 fF. The benches run that buffer from its own supply at the corner's voltage, so its current is not the macro's.
-- The board needs, per branch, a bank and an L-match of a shunt 65 fF and a series 21 nH (Q of 20 or better), and for the harvester a series 22 nH. The branch match is tuned on the extracted core's input, and a tune for its small-signal peak loses swing at -30 dBm, because the detector gate's capacitance grows over the cycle.
+- The board needs, per branch, a bank and an L-match of a shunt 65 fF and a series 21 nH (Q of 20 or better), and for the harvester a series 22 nH. With the macro's 20 fF of pin wiring on RFA and RFB behind it, the branch match gives 3.8 to 3.9 times the source's open-circuit voltage at the detector gate in a small-signal run at every corner, and 3.7 to 4.0 times at -30 dBm, where the gate's capacitance has grown over the cycle (R33).
 - VSTORE needs 100 nF or more of ceramic capacitance on the board, close to the macro. The storage rows are run with 100 nF, and a charge onto 1 uF from 0 V settles inside the range at every corner (R29). With only its 10 pF on chip, as a bonded part has before the capacitor is fitted, a charge overshoots 1.32 V at slow before the shunt settles the node, and at fast it is still rising 2 to 3 ms into the charge (R29).
 - The storage node must be precharged, or filled by the harvester, to 1.08 V or more before WAKE is valid. A precharge may be held anywhere up to 1.32 V: after 10 ms at 1.32 V the released node dips to 1.167 V at worst and settles inside the range (R29). The reference starts within 50 us of a 10 us ramp.
 - The shunt holds VSTORE under 1.32 V through charges from 0 V at -10, -6 and 0 dBm and through steps between -10 and 0 dBm, and the step back leaves it at 1.2 V or more (R29). Its own current rises with VSTORE below the trip, and the whole macro draws 1.33 uA at 1.2 V at typ (R29).
@@ -188,11 +190,15 @@ The detector pair, the PMOS loads and the replica form one array, and the subtra
 | R2 | `make offset-300` | f8f0cf9 |
 | R8 | `make harvest-0dbm` | 2864b24 |
 | R9 | `bash .ci/run` in a clean clone, empty HOME | dd92835 |
-| R10 | `make sensitivity` | e27eaac |
-| R11 | `make threshold-split`, which also ran the noise bench | e27eaac |
+| R10 | `make sensitivity`, without the RF pin wiring, replaced by R33 | e27eaac |
+| R11 | `make threshold-split`, which also ran the noise bench, its split replaced by R34 | e27eaac |
 | R12 | the steps of `make plots`, the storage step's non-zero exit (open storage rows) passed over by hand | e27eaac |
 | R13 | `make absmax`, whose fast run at -5 dBm was first run on its own | 5999c49 with the stress benches as committed |
-| R15 | `bash .ci/run` in a clean clone, empty HOME, which reproduced every R9, R10 and R14 figure above | 94e0891 |
+| R15 | `bash .ci/run` in a clean clone, empty HOME, which reproduced every R9, R10 and R14 figure of its time | 94e0891 |
 | R14 | `signoff sim signoff/wurx.toml antenna antenna_banks` at typ, and antenna_banks at slow and fast, on the antenna bench as committed | 5999c49 with the antenna bench of 94e0891 |
 | R29 | the wake bench, storage_hold, storage and shunt_dc at every corner and over samples, shunt_loop, idle, shunt_5v, rect and harvest, on the wind-up clamp | cc95c56 |
 | R25 | the antenna bench's set, clear and forced-start runs at typ, on the earlier shunt | f89da0d and 6a6923d |
+| R32 | the model bench at every corner with the RF pin wiring under Gear at 20 ps, and solver probes on copies of its decks | aa2b1a8 |
+| R33 | the two steps of `make sensitivity` | ae9bae2 |
+| R34 | the steps of `make threshold-split`, one at a time, the split on R33's typical model | ae9bae2 |
+| R35 | the detector step of `make plots`, and the detector and sensitivity curves on R33's models | 66d2abb, whose detector deck ae9bae2 keeps |

@@ -9,7 +9,7 @@ The first branch L-match (series C, shunt L) was tuned for the largest gate swin
 With the bank as a series resonator feeding the series capacitor of the match, the node between them had no DC path. ngspice reported a singular matrix, its gmin and source stepping failed, and it went on with a transient operating point. The detector outputs then drifted by 80 mV over the first 3 us at slow. The bank is now a shunt tank on a short trace, so every board node has a DC path, and the operating point converges at every corner.
 
 ## Coarse time steps damped the input tank
-Gear integration with a 40 ps maximum step and reltol of 1e-3 gave a gate swing of 44 mV where 20 ps steps gave 65 mV, because Gear's numerical damping lowers the Q of the tank. Every RF bench now runs with a 20 ps maximum step and reltol of 1e-4. Gear at 10 ps and trapezoidal integration at 20 ps agree with it within 6%.
+Gear integration with a 40 ps maximum step and reltol of 1e-3 gave a gate swing of 44 mV where 20 ps steps gave 65 mV, because Gear's numerical damping lowers the Q of the tank. The RF benches now run with a largest step of 20 ps or less and reltol of 1e-4. The antenna decks and the detector bench integrate with the trapezoidal rule at 10 ps, for the reasons in the entries on the bank tanks and on the pin wiring below.
 
 ## Mirrors in subthreshold gained with their drain voltage
 Single-device NMOS mirrors in the subtractor and comparator gained 40 to 52% in current between 0.16 and 1.16 V of drain voltage, even at L of 8 to 16 um. The comparator's mirror gain then moved with the latch state and the hysteresis shrank. Self-cascode loads and mirrors cut the change over the latch swing to about 1%.
@@ -133,7 +133,7 @@ After the shunt's reference was retuned, a clean-clone run took 46.2 minutes and
 The first bank sizes came from small-signal runs on wurx_active, which lacks the 20 fF of RFA wiring that wurx adds. With it the L-match resonates lower, and its input at the mirror carriers changes from about 15 - j78 to 16 - j40 ohm. B's tank was pulled off its carriers, and the mirror image reached both detectors equally (0.07 dB apart). The banks are now sized on the whole macro.
 
 ## Gear at 20 ps moved the bank tanks by 65 MHz
-The first antenna run used the wake bench's solver, Gear with a 20 ps step. WAKE never rose. The detector output difference was 11.8 mV at the end of the identifier window and 10.5 mV with the mirror image on, where the small-signal run had B 2.6 dB ahead of A on the mirror image. A 2 nH tank of Q 20 tuned to 2.44 GHz peaks near 2.375 GHz under Gear at 20 ps and near 2.42 GHz under the trapezoidal rule at 20 ps, so in that run the mirror carriers fell into A's passband. The antenna deck now integrates with the trapezoidal rule at 10 ps. On a 0.4 us slice this agrees with Gear at 5 ps within 0.5% on the branch RF and 0.01 mV on the output difference, and takes 1.27 times as long as Gear at 20 ps. The wake benches keep Gear at 20 ps, because their broad bank and L-match moved the gate swing by 6% or less.
+The first antenna run used the wake bench's solver, Gear with a 20 ps step. WAKE never rose. The detector output difference was 11.8 mV at the end of the identifier window and 10.5 mV with the mirror image on, where the small-signal run had B 2.6 dB ahead of A on the mirror image. A 2 nH tank of Q 20 tuned to 2.44 GHz peaks near 2.375 GHz under Gear at 20 ps and near 2.42 GHz under the trapezoidal rule at 20 ps, so in that run the mirror carriers fell into A's passband. The antenna deck now integrates with the trapezoidal rule at 10 ps. On a 0.4 us slice this agrees with Gear at 5 ps within 0.5% on the branch RF and 0.01 mV on the output difference, and takes 1.27 times as long as Gear at 20 ps. The wake benches keep Gear at 20 ps. Their broad bank moves little under it, but behind the macro's pin wiring the L-match does at fast (the entry on the pin wiring).
 
 ## The detectors' drive pulled the first banks
 The first banks coupled 0.4 pF from the tank into the L-match. In the converged transient the mirror image put B only 0.9 dB ahead of A, against 2.6 dB small-signal, because the detector input capacitance grows under drive and pulls both tanks down. In the small-signal model 10 fF more at RFA moved the tanks 15 MHz and left 1.7 dB, and 20 fF left 0.2 dB. The banks now couple 0.15 pF in and 0.25 pF out, which keeps 1.4 dB on the mirror image small-signal at the fast corner. The antenna is now driven at -12 dBm in place of -15 dBm, and the typical antenna run (`signoff sim signoff/wurx.toml antenna --corner typ`) ends the identifier window at 23.6 mV, twice the rising trip.
@@ -252,3 +252,12 @@ The rect and harvest benches start their 1.2 us transients at the voltage where 
 
 ## The antenna runs came near the time a run may take
 The three antenna runs integrate with the trapezoidal rule at 10 ps and took 23 and 24 minutes of one core each in the clean-clone runs of commit 9620886, against the 30 minutes that one run may take, so a slower machine would stop them. The submission of commit 308660f ended SIGNOFF FAIL in CI with every other failing item on the pending list; the part of CI's output that was read does not name the failing row, and a time-out of an antenna run is the likely cause, not a shown one. A step of 20 ps with a relative tolerance of 1e-3 read the detector output difference within 1.7% of Gear at 5 ps in the first 1.6 us of the set run, in 49% fewer iterations (R27), and the whole set run gave 2.14 us (R28). The clear run failed at that step: the mirror image left the difference at +3.9 mV, against -7.2 mV at 10 ps, so WAKE never cleared (R28). The trapezoidal rule at 20 ps moves the offset banks' passbands, which the clear case needs and the set case does not. The decks keep 10 ps, and the antenna benches take a time-out of 60 minutes until their runs are made shorter.
+
+## The model and its compared run lacked the RF pin wiring
+The macro ships as wurx, which puts 20 fF of wire load on each of RFA and RFB. The model took its gate gain from a small-signal run on wurx_active and compared itself with the detector_diff bench, also on wurx_active, so neither saw that load, which retunes the 21 nH series match. With it, the small-signal gain from the source's open-circuit voltage to the detector gate rose from 3.21, 2.93 and 3.73 to 3.92, 3.81 and 3.78 at typ, slow and fast, and the transistors' output difference at -30 dBm from 23.9, 23.5 and 21.6 mV (R10) to 27.1, 30.6 and 18.6 mV with Gear at 20 ps (R32). The model figures of R10 (21.2, 20.1 and 22.4 mV) stand 21.7%, 34.4% and 20.7% off those.
+
+With the wiring in the model's characterisation as well, the model read 29.2, 30.5 and 23.0 mV and missed at fast by 24.1% (R32). That miss was the transistor run's solver. A staircase of powers on A, read as the fundamental of the detector gate, gave 3.33 times at -60 dBm at fast under Gear at 20 ps, against 3.77 under Gear at 5 ps and under the trapezoidal rule at 10 ps and 3.78 in the small-signal run (R32): behind the wiring the match peaks near the carrier at fast, and Gear's damping at 20 ps cuts the swing there by 12%. At typ the 20 ps swing was 3% under the converged step, and at slow within 1.5% of it. The detector bench now integrates with the trapezoidal rule at 10 ps, as the antenna decks do, and reads 29.01 and 21.69 mV at typ and fast against 28.79 and 21.62 mV under Gear at 5 ps (R32).
+
+The converged staircase also showed the gain moving with power: at -30 dBm it is 2% above the small-signal gain at typ, 6% above at slow and 2% below at fast, and at -20 dBm 9 to 12% below, as the gate capacitance over the cycle retunes the match. The model now takes its gain from a staircase of -40 to -15 dBm on the detector bench's own solver, and agrees within 3.8%, 4.3% and 3.5% at typ, slow and fast (R33). A first cut read the staircase under Gear at 20 ps and agreed with the 20 ps transistor run within 3.2%, but it copied the solver's damping into the model, so it was dropped.
+
+The wiring raises the swing, so the model's one-branch threshold moved from -33.1, -33.4 and -32.8 dBm to -35.0, -35.9 and -32.9 dBm. Not done here: the wake benches run on wurx, wiring and all, under Gear at 20 ps, so at fast they likely run on a gate swing about 12% under a converged step's; no wake run at a converged step was made. The common-mode and noise benches still run on wurx_active without the pin wiring and under Gear at 20 ps.
