@@ -23,7 +23,7 @@ xwrfb rfb 0 cparasitic c=20f
 * The charge tolerance is raised so that nodes with no RF on them stop cutting the step.
 * Behind the pin wiring the branch match peaks near the carrier at fast, and Gear at 20 ps damps
 * it: the gate swing at -60 dBm reads 12% under the small-signal run there. The trapezoidal rule
-* at 10 ps, as in the antenna decks, agrees with that run within 0.6% at every corner and with
+* at 10 ps, as in the antenna decks, agrees with that run within 0.7% at every corner and with
 * Gear at 5 ps within 0.8% on the output difference, at about 1.4 times the time of Gear at 20 ps.
 .option chgtol=1e-12 trtol=15 method=trap
 
