@@ -106,7 +106,7 @@ The hysteresis and falling-trip figures are read on the trip bench's ramps, the 
 - R17: a study of the RF solver on the circuits of commit 796815a, 2026-12-23, three to eight runs at a time on eight cores, with edited copies of the decks that are not committed: the typical wake bench with Gear at largest steps of 20, 30 and 40 ps, 1.6 us slices of it at 20 and 17 ps (a third at 14 ps was stopped unfinished) and at 20 ps with the shunt's HBTs merged into one instance a side, and the typical detector_diff bench with Gear at 5, 10, 20 and 40 ps, the trapezoidal rule at 10, 20, 30 and 40 ps, and reltol 1e-3 and 3e-4. The design failures give its figures.
 - R18: `bash .ci/run` under `taskset -c 0,1` (two cores, which signoff then also uses) in a clean clone of commit 3dc2dcb with an empty HOME and ../shared beside it, 2026-12-23, with light runs of R17 beside it on the other cores. It ended SIGNOFF OPEN with exit 0, with every failing item on the pending list, both drawn cells ended SIGNOFF PASS, and every row's figure in its report equalled the table above (among them model agreement 11.7, 14.6 and 3.9%, and antenna set and clear 2.17 and 2.61 us). startup_open and latch_sizes_swapped were caught, and rect_cut_short stayed the listed miss.
 - R19: `bash .ci/run` in a clean clone of commit a551ede with an empty HOME and ../shared beside it, on eight cores with nothing else running, 2026-12-23. It ended SIGNOFF OPEN with exit 0, with every failing item on the pending list, both drawn cells ended SIGNOFF PASS, every row's figure in its report equalled R18's, the stretch rows at -35 dBm were not measured as before, startup_open and latch_sizes_swapped were caught, and rect_cut_short stayed the listed miss.
-- R32: the model bench (`signoff sim signoff/wurx.toml model --corner typ,slow,fast`) on commit aa2b1a8, the first with the RF pin wiring in the model and its transistor run, 2026-12-25, and solver probes on copies of its decks that are not committed: the gate-swing staircase under Gear at 20 and 5 ps and the trapezoidal rule at 10 ps at every corner, and the detector_diff deck under Gear at 5 ps at typ and fast. The design failures give its figures.
+- R32: the model bench (`signoff sim signoff/wurx.toml model --corner typ,slow,fast`) on commit aa2b1a8, the first with the RF pin wiring in the model and its transistor run, 2026-12-25, and solver probes on copies of its decks that are not committed: the gate-swing staircase under Gear at 20 and 5 ps and the trapezoidal rule at 10 ps at every corner, and the detector_diff deck under Gear at 5 ps at typ and fast, and the model bench at every corner with a first cut that read its staircase under Gear at 20 ps. The design failures give its figures.
 - R33: the two steps of `make sensitivity` on commit ae9bae2, 2026-12-25: the model bench at every corner and the sweep against branch imbalance, which the datasheet gives. The model bench took 16.9 CPU minutes for the three corners.
 - R34: the steps of `make threshold-split`, one at a time, 2026-12-25: 50 samples of the detector offset and trip benches and the noise bench at typ on decks that commit ae9bae2 keeps unchanged from 30e8d1f, and the split on R33's typical model, which the datasheet gives. The noise figures equal R7's.
 - R35: the detector step of `make plots` on commit 66d2abb, whose detector_diff deck ae9bae2 keeps, and the plot script's detector and sensitivity curves on R33's models, 2026-12-25. The transistors give 1.25, 3.85, 11.37, 29.0 and 60.7 mV of detector output difference at -45, -40, -35, -30 and -25 dBm on one branch; the model is within 0.5% of them up to -35 dBm and 9.5% above at -25 dBm, and the transistors' one-branch threshold lies near -35.0 dBm, with the model's.

@@ -96,7 +96,7 @@ The hysteresis and falling-trip figures are read on the trip bench's ramps, the 
 
 The model reads 3.5 to 4.3% above the transistors at -30 dBm (R33). At typ it stays within 0.5% of them from -45 to -35 dBm and reads 9.5% above them at -25 dBm. The transistors give 11.37 mV at -35 dBm and 29.0 mV at -30 dBm (R35), which puts their one-branch threshold near -35.0 dBm, with the model's. The threshold is the static rising trip and has no time limit, and at -35 dBm the wake benches gave no wake within their window at any corner (R9).
 
-The detector figures come from the trapezoidal rule at a largest step of 10 ps, as the antenna benches run, and agree with Gear at 5 ps within 0.8% at typ and fast (R32). Gear at 20 ps, which the wake benches use, damps the branch match that the macro's pin wiring brings near the carrier at fast: it read the fast gate swing 12% low and the output difference 14% low (18.56 against 21.62 mV, R32). The model's gate swing comes from a staircase of branch powers on the detector bench's own solver: 4.0, 4.0 and 3.7 times the source's open-circuit voltage at -30 dBm at typ, slow and fast, and 9 to 12% less at -20 dBm, where the small-signal run gives 3.9, 3.8 and 3.8 times (R33).
+The detector figures come from the trapezoidal rule at a largest step of 10 ps, as the antenna benches run, and agree with Gear at 5 ps within 0.8% at typ and fast (R32). Gear at 20 ps, which the wake benches use, damps the branch match that the macro's pin wiring brings near the carrier at fast: it read the fast gate swing 12% low and the output difference 14% low (18.56 against 21.62 mV, R32). The model's gate swing comes from a staircase of branch powers on the detector bench's own solver: 4.0, 4.0 and 3.7 times the source's open-circuit voltage at -30 dBm at typ, slow and fast, and 3.6, 3.7 and 3.3 times at -20 dBm, where the small-signal run gives 3.9, 3.8 and 3.8 times (R33).
 
 ### Sensitivity against branch imbalance
 

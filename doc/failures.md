@@ -256,8 +256,8 @@ The three antenna runs integrate with the trapezoidal rule at 10 ps and took 23 
 ## The model and its compared run lacked the RF pin wiring
 The macro ships as wurx, which puts 20 fF of wire load on each of RFA and RFB. The model took its gate gain from a small-signal run on wurx_active and compared itself with the detector_diff bench, also on wurx_active, so neither saw that load, which retunes the 21 nH series match. With it, the small-signal gain from the source's open-circuit voltage to the detector gate rose from 3.21, 2.93 and 3.73 to 3.92, 3.81 and 3.78 at typ, slow and fast, and the transistors' output difference at -30 dBm from 23.9, 23.5 and 21.6 mV (R10) to 27.1, 30.6 and 18.6 mV with Gear at 20 ps (R32). The model figures of R10 (21.2, 20.1 and 22.4 mV) stand 21.7%, 34.4% and 20.7% off those.
 
-With the wiring in the model's characterisation as well, the model read 29.2, 30.5 and 23.0 mV and missed at fast by 24.1% (R32). That miss was the transistor run's solver. A staircase of powers on A, read as the fundamental of the detector gate, gave 3.33 times at -60 dBm at fast under Gear at 20 ps, against 3.77 under Gear at 5 ps and under the trapezoidal rule at 10 ps and 3.78 in the small-signal run (R32): behind the wiring the match peaks near the carrier at fast, and Gear's damping at 20 ps cuts the swing there by 12%. At typ the 20 ps swing was 3% under the converged step, and at slow within 1.5% of it. The detector bench now integrates with the trapezoidal rule at 10 ps, as the antenna decks do, and reads 29.01 and 21.69 mV at typ and fast against 28.79 and 21.62 mV under Gear at 5 ps (R32).
+With the wiring in the model's characterisation as well, the model read 29.2, 30.5 and 23.0 mV and missed at fast by 24.1% (R32). That miss was the transistor run's solver. A staircase of powers on A, read as the fundamental of the detector gate, gave 3.33 times at -60 dBm at fast under Gear at 20 ps, against 3.77 under Gear at 5 ps and under the trapezoidal rule at 10 ps and 3.78 in the small-signal run (R32): behind the wiring the match peaks near the carrier at fast, and Gear's damping at 20 ps cuts the swing there by 12%. At typ the 20 ps swing was 3% under the converged step, and at slow within 1.5% of it. The detector bench now integrates with the trapezoidal rule at 10 ps, as the antenna decks do, and reads 29.01 and 21.69 mV at typ and fast (R33) against 28.79 and 21.62 mV under Gear at 5 ps (R32).
 
-The converged staircase also showed the gain moving with power: at -30 dBm it is 2% above the small-signal gain at typ, 6% above at slow and 2% below at fast, and at -20 dBm 9 to 12% below, as the gate capacitance over the cycle retunes the match. The model now takes its gain from a staircase of -40 to -15 dBm on the detector bench's own solver, and agrees within 3.8%, 4.3% and 3.5% at typ, slow and fast (R33). A first cut read the staircase under Gear at 20 ps and agreed with the 20 ps transistor run within 3.2%, but it copied the solver's damping into the model, so it was dropped.
+The converged staircase also showed the gain moving with power: at -30 dBm it is 2% above the small-signal gain at typ, 6% above at slow and 2% below at fast, and at -20 dBm 9%, 3% and 12% below it, as the gate capacitance over the cycle retunes the match. The model now takes its gain from a staircase of -40 to -15 dBm on the detector bench's own solver, and agrees within 3.8%, 4.3% and 3.5% at typ, slow and fast (R33). A first cut read the staircase under Gear at 20 ps and agreed with the 20 ps transistor run within 3.2% (R32), but it copied the solver's damping into the model, so it was dropped.
 
 The wiring raises the swing, so the model's one-branch threshold moved from -33.1, -33.4 and -32.8 dBm to -35.0, -35.9 and -32.9 dBm. Not done here: the wake benches run on wurx, wiring and all, under Gear at 20 ps, so at fast they likely run on a gate swing about 12% under a converged step's; no wake run at a converged step was made. The common-mode and noise benches still run on wurx_active without the pin wiring and under Gear at 20 ps.
