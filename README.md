@@ -190,6 +190,8 @@ R22, the clean-clone run of commit 9620886 pinned to two cores (`taskset -c 0,1`
 
 R31, `bash .ci/run` in a clean clone of commit f64666f with an empty HOME and ../shared beside it, pinned to two cores (`taskset -c 0,1`), 2026-12-25, took 119 minutes and 234 CPU minutes. It ended SIGNOFF OPEN with exit 0, with every failing item on the pending list, both drawn cells ended SIGNOFF PASS, startup_open, latch_sizes_swapped and clamp_floor_on_vss were caught, and rect_cut_short stayed the listed miss. This is the first two-core run to finish, and it misses both bounds.
 
+R36, the same on commit dc47a10, 2026-12-25, took 121.2 minutes and 239.2 CPU minutes, with nothing else running on the machine after its first minutes. It ended SIGNOFF OPEN with exit 0, with every failing item on the pending list, both drawn cells ended SIGNOFF PASS, startup_open, latch_sizes_swapped and clamp_floor_on_vss were caught, rect_cut_short stayed the listed miss, and every row's figure equalled R29's and R33's. The model bench, whose staircase and finer detector step are new since R31, took 16.9 CPU minutes for its three corners in R33. The later commits change only documents and a comment in the detector deck.
+
 R26, `bash .ci/run` in a clean clone of commit 9620886 with an empty HOME and ../shared beside it, under `taskset -c 2-7`, 2026-12-24, took 63.5 minutes and 354 CPU minutes beside R22. It ended SIGNOFF OPEN with exit 0, with every failing item on the pending list, both drawn cells ended SIGNOFF PASS, startup_open, latch_sizes_swapped and clamp_floor_on_vss were caught, and rect_cut_short stayed the listed miss. rect_eff, which holds no part that changed, took 12.7 CPU minutes against 8.6 in R19, so this machine ran about 1.5 times slower than R19's. The table is R26's: each bench's time is the sum over its ngspice runs, from the deck's writing to the log's last write, with six runs at a time, and the start and end are minutes into the sign-off run.
 
 | bench | runs | minutes | start | end |
